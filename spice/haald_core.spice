@@ -1,13 +1,15 @@
 * haald_core: the analog DAC between the code bits and the current pins
 
 .subckt haald_core VDD VSS IREF IOUT IOUTB D0 D1 D2 D3 D4 D5 D6 D7
-xopen VDD VSS IREF IOUT IOUTB D0 D1 D2 D3 D4 D5 D6 D7 OUTBUS OUTBUS DUMPBUS DUMPBUS haald_core_open
+xopen VDD VSS IREF IOUT IOUTB D0 D1 D2 D3 D4 D5 D6 D7
++ OUTBUS OUTBUS DUMPBUS DUMPBUS IREF VG VG VGBUF VGBUF haald_core_open
 .ends
 
-* each regulated cascode senses its bus on a pin of its own, so that the loop bench can
-* open the loop at the sense input; haald_core above ties every sense pin to its bus
-.subckt haald_core_open VDD VSS IREF IOUT IOUTB D0 D1 D2 D3 D4 D5 D6 D7 OUTBUS OSENSE DUMPBUS DSENSE
-xmirror VDD VSS IREF N1 IBM haald_mirror
+* every feedback loop of the core has its sense input on a pin of its own, so that the
+* loop bench can open it there; haald_core above joins each pair
+.subckt haald_core_open VDD VSS IREF IOUT IOUTB D0 D1 D2 D3 D4 D5 D6 D7
++ OUTBUS OSENSE DUMPBUS DSENSE IREFSENSE VG VGSENSE NXG OGATE
+xmirror VDD VSS IREF IREFSENSE N1 IBM haald_mirror
 xladder VG VSS N1 OUTBUS DUMPBUS GO0 GO1 GO2 GO3 GO4 GO5 GO6 GO7 GD0 GD1 GD2 GD3 GD4 GD5 GD6 GD7 haald_ladder
 
 xdrv0 VG VSS D0 GO0 GD0 haald_swdrv
@@ -21,6 +23,6 @@ xdrv7 VG VSS D7 GO7 GD7 haald_swdrv
 
 xregout VDD VSS VBUSREF OSENSE OUTBUS IOUT IBO haald_regcas
 xregdump VDD VSS VBUSREF DSENSE DUMPBUS IOUTB IBD haald_regcas
-xbias VDD VSS VG VBUSREF OUTBUS DUMPBUS IBO IBD IBM haald_bias
+xbias VDD VSS VG VBUSREF OUTBUS DUMPBUS IBO IBD IBM VGSENSE NXG OGATE haald_bias
 xioutb VDD VSS IOUTB haald_ioutb
 .ends

@@ -46,8 +46,8 @@ let vn1_code0 = v(xdut.xopen.n1)[0]
 let vn1_code255 = v(xdut.xopen.n1)[255]
 let vl_code0 = vl[0]
 let vl_code255 = vl[255]
-let vg_code0 = v(xdut.xopen.vg)[0]
-let vg_code255 = v(xdut.xopen.vg)[255]
+let vg_code0 = v(xdut.vg)[0]
+let vg_code255 = v(xdut.vg)[255]
 let vbus_diff_code255_mv = 1e3 * (v(xdut.outbus)[255] - v(xdut.dumpbus)[255])
 let iout_code0_ua = 1e6 * current[0]
 let iout_code255_ua = 1e6 * current[255]

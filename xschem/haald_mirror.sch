@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -560 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -170 0 0 {name=p2 lab=VSS}
 C {iopin.sym} -560 -140 0 0 {name=p3 lab=IREF}
+C {ipin.sym} -560 -125 0 0 {name=p6 lab=ISENSE}
 C {iopin.sym} -560 -110 0 0 {name=p4 lab=N1}
 C {iopin.sym} -560 -80 0 0 {name=p5 lab=IB}
 T {input unit} -420 220 0 0 0.25 0.25 {}
@@ -65,7 +66,7 @@ C {lab_pin.sym} -90 120 0 1 {name=l102 lab=gf}
 C {sg13g2_pr/cap_cmim.sym} 0 120 0 0 {name=CF model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 90 0 1 {name=l103 lab=gf}
 C {lab_pin.sym} 0 150 0 1 {name=l104 lab=VSS}
-T {drain servo: holds the input drain (the IREF pin) at V(N1), so input and outputs see one Vds; PMOS pair since both inputs sit near 0.125 V} -420 -340 0 0 0.25 0.25 {}
+T {drain servo: holds the input drain (the IREF pin, sensed on ISENSE) at V(N1), so input and outputs see one Vds; PMOS pair since both inputs sit near 0.125 V} -420 -340 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -280 0 0 {name=MB l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -310 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} -420 -280 0 0 {name=l112 lab=IB}
@@ -79,12 +80,12 @@ C {lab_pin.sym} -230 -280 0 1 {name=l124 lab=VDD}
 T {tail equal to the 5 uA bias} -250 -220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 -180 0 0 {name=MP1 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -80 -210 0 1 {name=l131 lab=tail}
-C {lab_pin.sym} -120 -180 0 0 {name=l132 lab=IREF}
+C {lab_pin.sym} -120 -180 0 0 {name=l132 lab=ISENSE}
 C {lab_pin.sym} -80 -150 0 1 {name=l133 lab=mir}
 C {lab_pin.sym} -80 -180 0 1 {name=l134 lab=tail}
 C {sg13g2_pr/sg13_lv_pmos.sym} 60 -180 0 0 {name=MP2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 80 -210 0 1 {name=l141 lab=tail}
-C {lab_pin.sym} 40 -180 0 0 {name=l142 lab=N1}
+C {lab_pin.sym} 40 -180 0 0 {name=l142 lab=n1f}
 C {lab_pin.sym} 80 -150 0 1 {name=l143 lab=gin}
 C {lab_pin.sym} 80 -180 0 1 {name=l144 lab=tail}
 T {long pair for a low gm, so the loop crosses near 3 MHz} 100 -200 0 0 0.2 0.2 {}
@@ -112,3 +113,10 @@ C {sg13g2_pr/cap_cpara.sym} 480 120 0 0 {name=CW3 model=cparasitic C=30f spicepr
 C {lab_pin.sym} 480 90 0 1 {name=l185 lab=gin}
 C {lab_pin.sym} 480 150 0 1 {name=l186 lab=VSS}
 T {estimated wire loads} 360 40 0 0 0.25 0.25 {}
+T {N1 reaches the servo through a 2 us filter, so a code step's dip on N1 does not move the mirror gate} 200 -340 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 200 -260 0 0 {name=RS w=0.5e-6 l=385e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 200 -290 0 1 {name=l191 lab=N1}
+C {lab_pin.sym} 200 -230 0 1 {name=l192 lab=n1f}
+C {sg13g2_pr/cap_cmim.sym} 300 -260 0 0 {name=CS model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -290 0 1 {name=l193 lab=n1f}
+C {lab_pin.sym} 300 -230 0 1 {name=l194 lab=VSS}

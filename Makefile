@@ -1,0 +1,69 @@
+# HAALD build and checks; run from the repository root
+
+CELLS := haald_mirror haald_ladder haald_swdrv haald_regcas haald_bias haald_ioutb
+CORNERS := tt ss_cold ss_hot ff_hot
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CONFIGS := $(wildcard signoff/*.toml)
+LIMITS := $(wildcard signoff/*.limits.toml)
+
+.PHONY: all netlists ctrl models test typical offset blocks clean
+
+all: netlists ctrl models
+
+# leaf cells
+xschem/haald_ladder.sch: xschem/gen_ladder.py
+	python3 xschem/gen_ladder.py $@
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+netlists: $(CELLS:%=build/xschem/%.spice)
+
+# register
+build/ctrl/haald_ctrl.v: rtl/haald_ctrl.sv rtl/synth.tcl
+	@mkdir -p build/ctrl
+	TMPDIR=/tmp yosys -q -l build/ctrl/synth.log -c rtl/synth.tcl
+
+spice/haald_ctrl.spice: build/ctrl/haald_ctrl.v spice/gen_haald_ctrl.py
+	python3 spice/gen_haald_ctrl.py $< $@
+
+ctrl: spice/haald_ctrl.spice
+
+# kit models for decks run by hand
+build/models/%.inc: tb/models.sh
+	@mkdir -p build/models
+	sh tb/models.sh $* > $@
+
+models: $(CORNERS:%=build/models/%.inc)
+
+# unit tests, then sign-off of every configuration
+test: all
+	PYTHONPATH=python python3 -m pytest -q tests
+	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+	@echo "== signoff/pending"; cat signoff/pending
+
+# the whole DAC at the typical corner
+typical: all
+	signoff sim signoff/haald.toml function --corner tt
+	signoff sim signoff/haald.toml linearity --corner tt
+
+# DNL and INL at tt with the dump loop's reference offset by -0.5, 0 and +0.5 mV
+offset: all
+	sh tb/run_offset.sh tt
+
+clean:
+	rm -rf build
+
+# block benches of the leaf cells, by hand at one corner: make blocks CORNER=tt
+CORNER ?= tt
+blocks: all
+	@for deck in tb/blocks/*.spice; do \
+	  name=$$(basename $$deck .spice); \
+	  sh tb/run_deck.sh $$deck $(CORNER) build/blocks/$(CORNER)/$$name || exit 1; \
+	  echo "== $$name"; grep -E '^[a-z_0-9]+ += ' build/blocks/$(CORNER)/$$name/run.log; \
+	done

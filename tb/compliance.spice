@@ -1,0 +1,52 @@
+* haald compliance: code-255 current as the load supply moves IOUT across 0.5 V to 1.0 V
+
+.include ../spice/haald_core.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddl vddl 0 {vdd}
+vddb vddb 0 {vdd}
+
+vcode code 0 255
+bb0 b0s 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bb1 b1s 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb2 b2s 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bb3 b3s 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bb4 b4s 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bb5 b5s 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bb6 b6s 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bb7 b7s 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+rb0 b0s b0 200
+rb1 b1s b1 200
+rb2 b2s b2 200
+rb3 b3s b3 200
+rb4 b4s b4 200
+rb5 b5s b5 200
+rb6 b6s b6 200
+rb7 b7s b7 200
+
+xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
+
+.control
+set num_threads=1
+dc vddl 0.8 2.2 0.01
+meas dc i050 find i(vmeas) when v(iout) = 0.5
+meas dc i060 find i(vmeas) when v(iout) = 0.6
+meas dc i070 find i(vmeas) when v(iout) = 0.7
+meas dc i080 find i(vmeas) when v(iout) = 0.8
+meas dc i090 find i(vmeas) when v(iout) = 0.9
+meas dc i100 find i(vmeas) when v(iout) = 1.0
+let points = vector(6)
+let points[0] = i050
+let points[1] = i060
+let points[2] = i070
+let points[3] = i080
+let points[4] = i090
+let points[5] = i100
+let fs_change_lsb = (maximum(points) - minimum(points)) / 2e-6
+let fs_ua = 1e6 * mean(points)
+let zout_mohm = 0.5 / abs(i100 - i050) / 1e6
+print fs_change_lsb fs_ua zout_mohm
+.endc
+.end

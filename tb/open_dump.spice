@@ -1,0 +1,61 @@
+* haald open_dump: codes 1, 128 and 255 with IOUTB left open, beside a DAC whose IOUTB is tied
+
+.include ../spice/haald_core.spice
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddl vddl 0 {vdd}
+vddb vddb 0 {vdd}
+
+vcode code 0 1
+bb0 b0s 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
+bb1 b1s 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
+bb2 b2s 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
+bb3 b3s 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
+bb4 b4s 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
+bb5 b5s 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
+bb6 b6s 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
+bb7 b7s 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
+rb0 b0s b0 200
+rb1 b1s b1 200
+rb2 b2s b2 200
+rb3 b3s b3 200
+rb4 b4s b4 200
+rb5 b5s b5 200
+rb6 b6s b6 200
+rb7 b7s b7 200
+
+* DAC with IOUTB tied to its own supply
+iref vddr iref_source 64u
+rref vddr iref_source 10meg
+cref vddr iref_source 0.5p
+vmref iref_source iref 0
+xmload iout_load iout_load vddl vddl sg13_lv_pmos w=100u l=0.5u ng=10 m=1
+vmeas iout_load iout 0
+cload iout 0 1p
+vmdump vddb ioutb 0
+xtied vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
+
+* the same DAC with IOUTB open
+iref2 vddr iref2_source 64u
+rref2 vddr iref2_source 10meg
+cref2 vddr iref2_source 0.5p
+vmref2 iref2_source iref2 0
+xmload2 iout2_load iout2_load vddl vddl sg13_lv_pmos w=100u l=0.5u ng=10 m=1
+vmeas2 iout2_load iout2 0
+cload2 iout2 0 1p
+cioutb2 ioutb2 0 1p
+xopen vdd 0 iref2 iout2 ioutb2 b0 b1 b2 b3 b4 b5 b6 b7 haald_core
+
+.control
+set num_threads=1
+dc vcode 1 255 127
+let error_lsb = abs(i(vmeas2) - i(vmeas)) / 2e-6
+let open_error_lsb = maximum(error_lsb)
+let iout_open_code1_ua = 1e6 * i(vmeas2)[0]
+let iout_open_code128_ua = 1e6 * i(vmeas2)[1]
+let iout_open_code255_ua = 1e6 * i(vmeas2)[2]
+let ioutb_open_code255_v = v(ioutb2)[2]
+print open_error_lsb iout_open_code1_ua iout_open_code128_ua iout_open_code255_ua ioutb_open_code255_v
+.endc
+.end

@@ -1,0 +1,102 @@
+* haald settling: full-scale code steps through the register, each code held 10 us
+
+.include ../spice/haald.spice
+.include fixture.spice
+
+vdd vdd 0 {vdd}
+vddr vddr 0 {vdd}
+vddl vddl 0 {vdd}
+vddb vddb 0 {vdd}
+
+* codes 0, 255, 0, 255 clocked at 2, 12 and 22 us, each D change 0.5 us ahead of its edge
+vd data 0 pwl(0 0 1.5u 0 1.5001u {vdd} 11.5u {vdd} 11.5001u 0 21.5u 0 21.5001u {vdd})
+vclk clock 0 pwl(0 0 2u 0 2.0001u {vdd} 2.5u {vdd} 2.5001u 0 12u 0 12.0001u {vdd} 12.5u {vdd} 12.5001u 0
++ 22u 0 22.0001u {vdd} 22.5u {vdd} 22.5001u 0)
+vrst reset 0 pwl(0 0 0.5u 0 0.5001u {vdd})
+rclk clock clk 200
+rrst reset rst_n 200
+rd0 data d0 200
+rd1 data d1 200
+rd2 data d2 200
+rd3 data d3 200
+rd4 data d4 200
+rd5 data d5 200
+rd6 data d6 200
+rd7 data d7 200
+
+xdut vdd 0 iref iout ioutb d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n haald
+
+.control
+set num_threads=1
+save i(vmeas) i(vmdump) v(xdut.xcore.outbus) v(xdut.xcore.dumpbus) v(xdut.xcore.xopen.n1) v(xdut.xcore.vg)
+op
+let iout_dc_code0 = i(vmeas)
+tran 0.1n 32u 0 5n
+let iout = i(vmeas)
+let vg = v(xdut.xcore.vg)
+
+* each step is judged against the mean of the last microsecond of its hold
+let bus_sum = iout + i(vmdump)
+
+* step at 2 us
+meas tran final avg i(vmeas) from = 11u to = 12u
+let error = abs(iout - final)
+meas tran last_out when error = 1e-6 cross = last from = 2u to = 11u
+let settle_ns = (last_out - 2e-6) * 1e9
+meas tran vg_before avg vg from = 1.8u to = 2u
+meas tran vg_low min vg from = 2u to = 3u
+let vg_droop_mv = (vg_before - vg_low) * 1e3
+let vg_error = abs(vg - vg_before)
+meas tran vg_back when vg_error = 2.5e-3 cross = last from = 2u to = 11u
+let vg_recovery_ns = (vg_back - 2e-6) * 1e9
+meas tran n1_min min v(xdut.xcore.xopen.n1) from = 2u to = 3u
+meas tran outbus_min min v(xdut.xcore.outbus) from = 2u to = 3u
+meas tran dump_min min i(vmdump) from = 2u to = 3u
+meas tran bus_sum_min min bus_sum from = 2u to = 3u
+let dump_min_ua = dump_min * 1e6
+let bus_sum_min_ua = bus_sum_min * 1e6
+print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
+
+* step at 12 us
+meas tran final avg i(vmeas) from = 21u to = 22u
+let error = abs(iout - final)
+meas tran last_out when error = 1e-6 cross = last from = 12u to = 21u
+let settle_ns = (last_out - 12e-6) * 1e9
+meas tran vg_before avg vg from = 11.8u to = 12u
+meas tran vg_low min vg from = 12u to = 13u
+let vg_droop_mv = (vg_before - vg_low) * 1e3
+let vg_error = abs(vg - vg_before)
+meas tran vg_back when vg_error = 2.5e-3 cross = last from = 12u to = 21u
+let vg_recovery_ns = (vg_back - 12e-6) * 1e9
+meas tran n1_min min v(xdut.xcore.xopen.n1) from = 12u to = 13u
+meas tran outbus_min min v(xdut.xcore.outbus) from = 12u to = 13u
+meas tran dump_min min i(vmdump) from = 12u to = 13u
+meas tran bus_sum_min min bus_sum from = 12u to = 13u
+let dump_min_ua = dump_min * 1e6
+let bus_sum_min_ua = bus_sum_min * 1e6
+print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
+
+* step at 22 us
+meas tran final avg i(vmeas) from = 31u to = 32u
+let error = abs(iout - final)
+meas tran last_out when error = 1e-6 cross = last from = 22u to = 31u
+let settle_ns = (last_out - 22e-6) * 1e9
+meas tran vg_before avg vg from = 21.8u to = 22u
+meas tran vg_low min vg from = 22u to = 23u
+let vg_droop_mv = (vg_before - vg_low) * 1e3
+let vg_error = abs(vg - vg_before)
+meas tran vg_back when vg_error = 2.5e-3 cross = last from = 22u to = 31u
+let vg_recovery_ns = (vg_back - 22e-6) * 1e9
+meas tran n1_min min v(xdut.xcore.xopen.n1) from = 22u to = 23u
+meas tran outbus_min min v(xdut.xcore.outbus) from = 22u to = 23u
+meas tran dump_min min i(vmdump) from = 22u to = 23u
+meas tran bus_sum_min min bus_sum from = 22u to = 23u
+let dump_min_ua = dump_min * 1e6
+let bus_sum_min_ua = bus_sum_min * 1e6
+print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
+
+meas tran iout_hold_code0 avg i(vmeas) from = 21u to = 22u
+let code0_hold_minus_dc_ua = (iout_hold_code0 - op1.iout_dc_code0) * 1e6
+print code0_hold_minus_dc_ua
+.endc
+.end
