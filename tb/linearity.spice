@@ -8,51 +8,49 @@ vddr vddr 0 {vdd}
 vddl vddl 0 {vdd}
 vddb vddb 0 {vdd}
 
-* the code is a swept voltage, split into bit levels, so that each point starts from the last
-vcode code 0 0
-bb0 b0s 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bb1 b1s 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bb2 b2s 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bb3 b3s 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bb4 b4s 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bb5 b5s 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-bb6 b6s 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
-bb7 b7s 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
-rb0 b0s b0 200
-rb1 b1s b1 200
-rb2 b2s b2 200
-rb3 b3s b3 200
-rb4 b4s b4 200
-rb5 b5s b5 200
-rb6 b6s b6 200
-rb7 b7s b7 200
+.include codes_gray.spice
 
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-dc vcode 0 255 1
-let current = i(vmeas)
+save i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)
+op
+let iout_op_code0 = i(vmeas)
+tran 1u 5120u 0 2u
+linearize i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)
+
+* the code of each slot, read back from the bit levels
+let supply = v(b7s)[5115]
+let code = floor(v(b0s) / supply + 0.5) + 2 * floor(v(b1s) / supply + 0.5) + 4 * floor(v(b2s) / supply + 0.5) + 8 * floor(v(b3s) / supply + 0.5) + 16 * floor(v(b4s) / supply + 0.5) + 32 * floor(v(b5s) / supply + 0.5) + 64 * floor(v(b6s) / supply + 0.5) + 128 * floor(v(b7s) / supply + 0.5)
 let vl = v(xdut.outbus) - v(xdut.xopen.n1)
+
 echo "# code output_current_A" > linearity_sweep.txt
-let code = 0
-while code < 256
-  let value = current[code]
-  echo "$&code $&value" >> linearity_sweep.txt
-  let code = code + 1
+let slot = 0
+while slot < 256
+  let point = 20 * slot + 19
+  let number = code[point]
+  let value = i(vmeas)[point]
+  echo "$&number $&value" >> linearity_sweep.txt
+  if number = 255
+    let full = point
+  end
+  let slot = slot + 1
 end
 
-let vn1_code0 = v(xdut.xopen.n1)[0]
-let vn1_code255 = v(xdut.xopen.n1)[255]
-let vl_code0 = vl[0]
-let vl_code255 = vl[255]
-let vg_code0 = v(xdut.vg)[0]
-let vg_code255 = v(xdut.vg)[255]
-let vbus_diff_code255_mv = 1e3 * (v(xdut.outbus)[255] - v(xdut.dumpbus)[255])
-let iout_code0_ua = 1e6 * current[0]
-let iout_code255_ua = 1e6 * current[255]
-let idump_code255_ua = 1e6 * i(vmdump)[255]
-print vn1_code0 vn1_code255 vl_code0 vl_code255 vg_code0 vg_code255
+* slot 0 holds code 0, so its end must equal the operating point
+let slot0_minus_op_na = 1e9 * (i(vmeas)[19] - op1.iout_op_code0)
+let vn1_code0 = v(xdut.xopen.n1)[19]
+let vl_code0 = vl[19]
+let vg_code0 = v(xdut.vg)[19]
+let iout_code0_ua = 1e6 * i(vmeas)[19]
+let vn1_code255 = v(xdut.xopen.n1)[full]
+let vl_code255 = vl[full]
+let vg_code255 = v(xdut.vg)[full]
+let vbus_diff_code255_mv = 1e3 * (v(xdut.outbus)[full] - v(xdut.dumpbus)[full])
+let iout_code255_ua = 1e6 * i(vmeas)[full]
+let idump_code255_ua = 1e6 * i(vmdump)[full]
+print slot0_minus_op_na vn1_code0 vn1_code255 vl_code0 vl_code255 vg_code0 vg_code255
 print vbus_diff_code255_mv iout_code0_ua iout_code255_ua idump_code255_ua
 .endc
 .end

@@ -8,23 +8,7 @@ vddr vddr 0 {vdd}
 vddl vddl 0 {vdd}
 vddb vddb 0 {vdd}
 
-vcode code 0 0
-bb0 b0s 0 v = {vdd} * (floor((v(code) + 0.5) / 1) - 2 * floor((v(code) + 0.5) / 2))
-bb1 b1s 0 v = {vdd} * (floor((v(code) + 0.5) / 2) - 2 * floor((v(code) + 0.5) / 4))
-bb2 b2s 0 v = {vdd} * (floor((v(code) + 0.5) / 4) - 2 * floor((v(code) + 0.5) / 8))
-bb3 b3s 0 v = {vdd} * (floor((v(code) + 0.5) / 8) - 2 * floor((v(code) + 0.5) / 16))
-bb4 b4s 0 v = {vdd} * (floor((v(code) + 0.5) / 16) - 2 * floor((v(code) + 0.5) / 32))
-bb5 b5s 0 v = {vdd} * (floor((v(code) + 0.5) / 32) - 2 * floor((v(code) + 0.5) / 64))
-bb6 b6s 0 v = {vdd} * (floor((v(code) + 0.5) / 64) - 2 * floor((v(code) + 0.5) / 128))
-bb7 b7s 0 v = {vdd} * (floor((v(code) + 0.5) / 128) - 2 * floor((v(code) + 0.5) / 256))
-rb0 b0s b0 200
-rb1 b1s b1 200
-rb2 b2s b2 200
-rb3 b3s b3 200
-rb4 b4s b4 200
-rb5 b5s b5 200
-rb6 b6s b6 200
-rb7 b7s b7 200
+.include codes_gray.spice
 
 * a source in series with the dump loop's sense input acts as an offset of its reference:
 * the loop holds dumpsense at VBUSREF, so DUMPBUS sits at VBUSREF + offset
@@ -37,16 +21,20 @@ set num_threads=1
 foreach offset_mv -0.5 0 0.5
   let shift = -1e-3 * $offset_mv
   alter voffset dc = $&shift
-  dc vcode 0 255 1
-  let current = i(vmeas)
-  let busdiff_mv = 1e3 * (v(outbus)[128] - v(dumpbus)[128])
-  echo "offset $offset_mv mV: bus difference at code 128 $&busdiff_mv mV"
+  tran 1u 5120u 0 2u
+  linearize i(vmeas) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(outbus) v(dumpbus)
+  let supply = v(b7s)[5115]
+  let code = floor(v(b0s) / supply + 0.5) + 2 * floor(v(b1s) / supply + 0.5) + 4 * floor(v(b2s) / supply + 0.5) + 8 * floor(v(b3s) / supply + 0.5) + 16 * floor(v(b4s) / supply + 0.5) + 32 * floor(v(b5s) / supply + 0.5) + 64 * floor(v(b6s) / supply + 0.5) + 128 * floor(v(b7s) / supply + 0.5)
+  let busdiff_mv = 1e3 * (v(outbus)[19] - v(dumpbus)[19])
+  echo "offset $offset_mv mV: bus difference at code 0 $&busdiff_mv mV"
   echo "# code output_current_A, dump reference offset $offset_mv mV" > offset_$offset_mv.txt
-  let code = 0
-  while code < 256
-    let value = current[code]
-    echo "$&code $&value" >> offset_$offset_mv.txt
-    let code = code + 1
+  let slot = 0
+  while slot < 256
+    let point = 20 * slot + 19
+    let number = code[point]
+    let value = i(vmeas)[point]
+    echo "$&number $&value" >> offset_$offset_mv.txt
+    let slot = slot + 1
   end
 end
 .endc
