@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists ctrl models test typical offset blocks clean
+.PHONY: all netlists ctrl models test typical offset blocks plots clean
 
 all: netlists ctrl models
 
@@ -67,3 +67,10 @@ blocks: all
 	  sh tb/run_deck.sh $$deck $(CORNER) build/blocks/$(CORNER)/$$name || exit 1; \
 	  echo "== $$name"; grep -E '^[a-z_0-9]+ += ' build/blocks/$(CORNER)/$$name/run.log; \
 	done
+
+# datasheet figures at tt from the schematic: doc/linearity.png and doc/settling.png
+plots: all
+	sh tb/run_deck.sh tb/linearity.spice tt build/plots/linearity
+	sed 's/^\.endc/wrdata waves.txt i(vmeas)\n.endc/' tb/settling.spice > build/plots/settling_waves.spice
+	sh tb/run_deck.sh build/plots/settling_waves.spice tt build/plots/settling
+	python3 doc/plots.py build/plots/linearity/linearity_sweep.txt build/plots/settling/waves.txt doc

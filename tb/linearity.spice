@@ -12,6 +12,10 @@ vddb vddb 0 {vdd}
 
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
+* trapezoidal integration: with Gear the bandgap's PNP stops the run with "timestep too
+* small" at a slot edge at ss_cold, ss_hot and ff_hot; every slot still ends at DC
+.option method=trap
+
 .control
 set num_threads=1
 save i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)

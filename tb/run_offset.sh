@@ -4,8 +4,8 @@ set -e
 corner=${1:-tt}
 folder=build/offset/$corner
 sh tb/run_deck.sh tb/offset.spice "$corner" "$folder"
-grep "bus difference" "$folder/run.log"
-for offset in -0.5 0 0.5; do
-  echo "offset $offset mV"
-  PYTHONPATH=python python3 -m haald_lin "$folder/offset_$offset.txt"
+grep "^busdiff" "$folder/run.log"
+for name in minus zero plus; do
+  echo "dump reference offset: $name 0.5 mV"
+  PYTHONPATH=python python3 -m haald_lin "$folder/offset_$name.txt"
 done
