@@ -8,7 +8,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 .PHONY: all netlists ctrl models test typical offset blocks plots clean
 
-all: netlists ctrl models
+all: netlists ctrl models tb/codes_gray.spice
 
 # leaf cells
 xschem/haald_ladder.sch: xschem/gen_ladder.py
@@ -31,6 +31,10 @@ spice/haald_ctrl.spice: build/ctrl/haald_ctrl.v spice/gen_haald_ctrl.py
 
 ctrl: spice/haald_ctrl.spice
 
+# code staircase of the linearity and offset benches
+tb/codes_gray.spice: tb/gen_codes_gray.py
+	python3 tb/gen_codes_gray.py $@
+
 # kit models for decks run by hand
 build/models/%.inc: tb/models.sh
 	@mkdir -p build/models
@@ -50,7 +54,7 @@ test: all
 # the whole DAC at the typical corner
 typical: all
 	signoff sim signoff/haald.toml function --corner tt
-	signoff sim signoff/haald.toml linearity --corner tt
+	signoff sim signoff/haald.toml linearity --corner tt --samples 0
 
 # DNL and INL at tt with the dump loop's reference offset by -0.5, 0 and +0.5 mV
 offset: all

@@ -54,48 +54,7 @@ Cells
      - 8-bit register, asynchronous active-low reset, mapped by Yosys to eight
        sg13g2_dfrbpq_1; spice/gen_haald_ctrl.py writes its netlist.
 
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Direction
-     - Range
-     - Function
-   * - VDD
-     - supply
-     - 1.08 to 1.32 V
-     - shared with the SerDes logic
-   * - VSS
-     - ground
-     - 0 V
-     - substrate, ladder bulk
-   * - IREF
-     - current in
-     - 64 uA
-     - reference from VDD; the pin sits at V(N1), about 0.12 V
-   * - IOUT
-     - current in
-     - 1 to 511 uA at 0.5 to 1.0 V
-     - code x 2 uA + 1 uA
-   * - IOUTB
-     - current in
-     - 66 to 576 uA at 0.5 V to VDD
-     - dump current and keep-alive; tie to VDD, never above it
-   * - D[7:0]
-     - digital in
-     - VDD logic
-     - code, straight binary
-   * - CLK
-     - digital in
-     - VDD logic
-     - D is registered on the rising edge
-   * - RST_N
-     - digital in
-     - VDD logic
-     - asynchronous reset to code 0, active low
+The pins are listed in the datasheet.
 
 Loop probes
 -----------

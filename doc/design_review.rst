@@ -42,7 +42,8 @@ First review
        held at V(N1); VBUSREF filtered.
      - linearity bench prints V(n1), V_L and VG at codes 0 and 255 at every corner;
        ripple bench prints the 1 MHz amplitude of n1, VG, VBUSREF and OUTBUS. The
-       ratio I(n1)/I(IREF) is not printed yet.
+       ratio I(n1)/I(IREF) is not printed yet. V(n1) is 0.108 V at ss_hot, under the
+       plan's 0.12 V, and stands on the pending list.
    * - R4
      - Code 0 held, then 255: nothing held OUTBUS at code 0, so the step needed 0.5 V of
        gate slew.

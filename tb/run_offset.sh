@@ -6,6 +6,6 @@ folder=build/offset/$corner
 sh tb/run_deck.sh tb/offset.spice "$corner" "$folder"
 grep "^busdiff" "$folder/run.log"
 for name in minus zero plus; do
-  echo "dump reference offset: $name 0.5 mV"
+  echo "dump reference offset $name (minus: -0.5 mV, zero: 0 mV, plus: +0.5 mV)"
   PYTHONPATH=python python3 -m haald_lin "$folder/offset_$name.txt"
 done
