@@ -1,6 +1,3 @@
-// haald_ctrl: 8-bit code register of the haald current DAC.
-// D is registered on the rising edge of CLK; RST_N is an asynchronous,
-// active-low reset to code 0. Nothing else.
 module haald_ctrl (
     input  logic       CLK,
     input  logic       RST_N,
