@@ -380,3 +380,7 @@ C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RBR w=1e-6 l=3.6e-6 model=rppd body=V
 C {lab_pin.sym} 1200 1970 0 1 {name=l301 lab=OUTBUS}
 C {lab_pin.sym} 1200 2030 0 1 {name=l302 lab=DUMPBUS}
 T {1 kohm bus bridge: damps the output loop at code 0, where no leg loads OUTBUS, and drains OUTBUS after a step to code 0} 1240 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CVIN model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 1970 0 1 {name=l303 lab=vin}
+C {lab_pin.sym} 1500 2030 0 1 {name=l304 lab=VSS}
+T {5 pF holds the follower gate against VSS, so less supply ripple reaches VG} 1540 1990 0 0 0.2 0.2 {}
