@@ -27,7 +27,7 @@ The division rests on symmetry, and the circuit is built to keep it:
   stay in triode.
 * OUTBUS and DUMPBUS are both held at the same VBUSREF of about 0.2 V, each by its own
   regulated cascode, so no leg sees a different end voltage when it is switched. A bus
-  difference of 1 mV moves the largest DNL by about 1 LSB and the INL by about 2.6 LSB
+  difference of 1 mV moves the largest DNL by about 0.9 LSB and the INL by about 2.6 LSB
   (measured, see the README).
 * Each switch gate is driven from the VG net itself, so an on switch sees exactly VG; a
   separate driver rail would add its own offset to every switch.
@@ -98,20 +98,20 @@ ff_hot (see the README for the run and the pending list for what is not met).
      - 0.90 to 4.94 uA
      - linearity
    * - DNL, INL (nominal)
-     - 0.081, 0.115 LSB
+     - 0.108, 0.112 LSB
      - up to 1.82, 2.43 LSB (ff_hot)
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
-     - 0.326 LSB
+     - 0.328 LSB
      -
      - linearity
    * - Full-scale settling to 0.5 LSB
-     - 216 to 383 ns
+     - 214 to 425 ns
      - up to 4.36 us (ff_hot)
      - settling
    * - Output ripple, 50 mV at 1 MHz on VDD
-     - 0.52 uA
-     - 0.44 to 1.02 uA
+     - 0.47 uA
+     - 0.43 to 0.98 uA
      - ripple
    * - Full-scale change, IOUT 0.5 to 1.0 V
      - 0.009 LSB
@@ -122,8 +122,8 @@ ff_hot (see the README for the run and the pending list for what is not met).
      -
      - supply
    * - Start-up after a 10 us supply ramp
-     - 10.2 us
-     - up to 18.7 us
+     - 9.7 us
+     - up to 18.1 us
      - startup
    * - VG, V(N1), V_L at code 255
      - 0.754 V, 0.125 V, 76 mV

@@ -120,11 +120,12 @@ Second review
      - unmeasured margin
      - Each loop senses on a pin of its own, joined in haald_core; the loop bench opens
        each there.
-     - rows stability_mirror, stability_vg_servo and stability_vg_buffer.
+     - rows stability_mirror, stability_vg_servo and stability_vg_buffer (at least 89.3,
+       78.5 and 87.2 degrees over the corners).
    * - 5
      - VBUSREF's 10 kHz filter alone settles in 73 us, against 20 us.
      - blocks startup
      - Fast-charge switch across the filter resistor, released by a timer from the
        start-up circuit.
-     - startup bench; the planted fault that leaves the switch gate on VSS makes the
-       row fail (61 us at tt).
+     - startup bench (at most 18.1 us, ss_hot); the planted fault that leaves the switch
+       gate on VSS makes the row fail (61 us at tt).

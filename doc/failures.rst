@@ -2,7 +2,8 @@ Design failures
 ===============
 
 Each entry is a failure met while the first cut was simulated, with its cause and the fix.
-Unless a corner is named, figures are from the schematic at tt.
+Figures come from the bench runs made at the time, on the schematic, at tt unless a corner
+is named.
 
 Mirror servo through a cascode ran out of swing
 -----------------------------------------------
@@ -52,11 +53,20 @@ so one driver changes at a time; each slot ends at its DC point. At codes 16 to 
 staircase agreed with DC operating points to the six printed digits, and the first slot
 agrees with the operating point to within 0.1 pA. A sweep takes under 3 minutes.
 
+Ripple over 1 uA at ss_hot
+--------------------------
+With the pair wells fixed, the 1 MHz ripple was still 1.02 uA at ss_hot and 0.99 uA at
+ff_hot. VG carried 1.3 to 1.7 mV of the 50 mV supply sine, half of it already on the
+servo's output, which drives the follower's gate, and VG couples into the ladder through
+the unit gates. 5 pF of cap_cmim from that node to VSS brought the figure to 0.98 uA at
+ss_hot and 0.94 uA at ff_hot (ripple bench). The VG servo's margin fell from 86 to 79
+degrees at ss_cold, and start-up at ss_hot went from 18.7 to 18.1 us.
+
 Full-scale settling misses 200 ns
 ---------------------------------
 Still open. In a 0 to 255 step the output cascode's gate must rise about 0.3 V, and the
 regulated cascode's two-stage OTA slews at about 3 V/us, limited by its tail current into
 the Miller capacitor. OUTBUS dips to 0.11 V for about 120 ns, N1 follows, and the output
-stays out of the 0.5 LSB band for 248 to 414 ns. A quasi-floating gate on the second
+stays out of the 0.5 LSB band for 214 to 425 ns at tt. A quasi-floating gate on the second
 stage's pull-up raised the loop margins but did not shorten settling, because the first
 stage's slew limit remains. The row is on the pending list.

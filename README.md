@@ -22,30 +22,30 @@ divides its current in two by symmetry rather than by the device model.
 ## Results
 
 Every figure below comes from the schematic (xschem leaf cells with estimated wire loads,
-no layout yet), from `signoff run signoff/haald.toml` on this tree at the four corners
+no layout yet), from `signoff run signoff/haald.toml`, run by .ci/run in a fresh clone of this tree, at the four corners
 tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 95 C) and ff_hot (1.32 V, 95 C).
 The bench that made each figure is named; "worst" is over the four corners.
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| DNL, nominal | 0.8 LSB | 0.081 | 1.82 (ff_hot) | linearity | missed at ff_hot, pending |
-| INL, nominal | 1.0 LSB | 0.115 | 2.43 (ff_hot) | linearity | missed at ff_hot, pending |
-| Smallest step, 30 mismatch seeds | 0 LSB | 0.326 | 0.326 (tt) | linearity | met |
+| DNL, nominal | 0.8 LSB | 0.108 | 1.82 (ff_hot) | linearity | missed at ff_hot, pending |
+| INL, nominal | 1.0 LSB | 0.112 | 2.43 (ff_hot) | linearity | missed at ff_hot, pending |
+| Smallest step, 30 mismatch seeds | 0 LSB | 0.328 | 0.328 (tt) | linearity | met |
 | INL, 30 mismatch seeds (stretch) | 0.5 LSB | 1.41 | 1.41 (tt) | linearity | missed, stretch |
-| Full-scale settling | 200 ns | 383 | 4360 (ff_hot) | settling | missed, pending |
-| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.52 | 1.02 (ss_hot) | ripple | missed at ss_hot, pending |
-| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.40 | 0.80 (ss_hot) | ripple | met |
+| Full-scale settling | 200 ns | 425 | 4360 (ff_hot) | settling | missed, pending |
+| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.47 | 0.98 (ss_hot) | ripple | met |
+| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.37 | 0.75 (ss_hot) | ripple | met |
 | Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.009 | 0.19 (ff_hot) | compliance | met |
 | Supply current, code 128 | 0.5 mA | 0.295 | (tt only) | supply | met |
 | Full scale at tt | 499.8 to 520.2 uA | 513.3 | (tt only) | function | met |
 | Full scale | 484.5 to 535.5 uA | 513.3 | 510.7 (ss_hot) | function | met |
-| Output loop phase margin | 45 deg | 61.7 | 61.7 (ss_hot) | loop | met |
-| Dump loop phase margin | 45 deg | 49.9 | 49.5 (ss_cold) | loop | met |
-| Start-up | 20 us | 10.2 | 18.7 (ss_hot) | startup | met |
+| Output loop phase margin | 45 deg | 61.6 | 61.6 (tt) | loop | met |
+| Dump loop phase margin | 45 deg | 49.8 | 49.4 (ss_cold) | loop | met |
+| Start-up | 20 us | 9.7 | 18.1 (ss_hot) | startup | met |
 | IOUTB open against tied (project row) | 0.5 LSB | 0.001 | 0.013 (ff_hot) | open_dump | met |
 | Mirror servo margin (project row) | 45 deg | 94.2 | 89.3 (ss_cold) | loop | met |
-| VG servo margin (project row) | 45 deg | 87.8 | 86.4 (ss_cold) | loop | met |
-| VG buffer margin (project row) | 45 deg | 84.6 | 83.6 (ss_cold) | loop | met |
+| VG servo margin (project row) | 45 deg | 82.4 | 78.5 (ss_cold) | loop | met |
+| VG buffer margin (project row) | 45 deg | 87.2 | 87.2 (tt) | loop | met |
 | Model against transistors | 0.25 LSB | | | model | not built, pending |
 | Register bench, reset, flow, slack | | | | logic, flow | not built, pending |
 
@@ -56,15 +56,15 @@ caught by the startup row: 61 us at tt against 20 us.
 
 `make offset` moves the dump loop's reference by -0.5, 0 and +0.5 mV through a source in
 series with its sense pin and sweeps all codes at tt on transistors (schematic). It was run
-once on this tree:
+once on this tree (`make offset`, tb/offset.spice):
 
 | Dump reference offset | Bus difference at code 0 | DNL | INL | Smallest step |
 |---|---|---|---|---|
-| -0.5 mV | +0.60 mV | 0.576 LSB | 1.389 LSB | 0.496 LSB |
-| 0 | +0.10 mV | 0.081 LSB | 0.115 LSB | 0.932 LSB |
-| +0.5 mV | -0.39 mV | 0.544 LSB | 1.286 LSB | 0.468 LSB |
+| -0.5 mV | +0.60 mV | 0.576 LSB | 1.386 LSB | 0.490 LSB |
+| 0 | +0.10 mV | 0.108 LSB | 0.110 LSB | 0.906 LSB |
+| +0.5 mV | -0.39 mV | 0.552 LSB | 1.300 LSB | 0.467 LSB |
 
-The largest |DNL| moves by about 0.48 LSB for 0.5 mV, about 1.0 LSB per mV against the
+The largest |DNL| moves by about 0.46 LSB for 0.5 mV, about 0.9 LSB per mV against the
 plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
 
 ## Use
