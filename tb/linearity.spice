@@ -1,4 +1,4 @@
-* haald linearity: DC sweep of the 256 codes through haald_core
+* haald linearity: the 256 codes through haald_core, each held until it reaches its DC point
 
 .include ../spice/haald_core.spice
 .include fixture.spice
