@@ -37,16 +37,18 @@ Cells
        gate leaves VG - 0.1 V 3.2 ns after the on-going gate reaches it, and N1 dips
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
-     - Two-stage Miller OTA (PMOS pair 120/4 um with its wells on the tail, cascoded NMOS
-       mirror, NMOS second stage) driving an NMOS cascode of 48/0.5 um. A folded cascode
-       could not reach the 0.25 V gate that the cascode needs at 1 uA at ff_hot. The
-       inverting input is a pin of its own (SENSE), joined to the bus in haald_core.
+     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail), NMOS
+       folding sinks, NMOS cascodes and a cascoded PMOS load, driving the gate of an NMOS
+       output cascode. The gate is the OTA's output node and its dominant pole, with
+       cap_cmim beside the cascode's own gate capacitance. The inverting input is a pin of
+       its own (SENSE), joined to the bus in haald_core. Budgets are listed below.
    * - haald_bias
      - Self-biased bandgap current from diode-connected pnpMPA transistors with start-up;
        VBUSREF is that current in an rppd, filtered to an 8 kHz pole, with an NMOS
        fast-charge switch across the filter resistor released by a timer. VG comes from
        a 1/16 replica unit servoed to an rppd, through a flipped-follower buffer with
-       80 pF of cap_cmim. Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
+       80 pF of cap_cmim. The switch drivers take their gate charge from the VG net itself,
+       and the buffer must put VG back within 2.5 mV 80 ns after a full-scale step. Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
        sinks of 10, 10 and 5 uA, and a 1 kohm rppd bridge from OUTBUS to DUMPBUS.
    * - haald_ioutb
      - PMOS from VDD to IOUTB, gate on VSS, for an IOUTB pin left open.
@@ -55,6 +57,84 @@ Cells
        sg13g2_dfrbpq_1; spice/gen_haald_ctrl.py writes its netlist.
 
 The pins are listed in the datasheet.
+
+Revised blocks
+--------------
+
+The first circuit missed settling at every corner and DNL and INL at ff_hot, because its
+regulated cascode was a two-stage Miller OTA. That OTA slewed at about 3 V/us and lost
+about 20 dB of gain at ff_hot, and at code 0 the output cascode's gate fell out of its
+range there. The regulated cascode is now the folded-cascode OTA that the specification
+names, and the budgets below apply to every corner and every crossing of the
+specification's ranges.
+
+The output cascode's gate must cover the span measured on the first cut (48/0.5 um
+cascode, operating points of haald_core at codes 0 and 255):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cascode
+     - Lowest gate
+     - Highest gate
+   * - output (1 to 511 uA)
+     - 0.29 V at code 0, ff_hot
+     - 0.74 V at code 255, ss_cold
+   * - dump (66 to 576 uA)
+     - 0.42 V at code 255, ff_hot
+     - 0.72 V at code 0, ss_cold
+
+The edge of the OTA's output range is the output voltage at which its DC gain falls to
+80 dB. The gate must lie at least 50 mV inside that range at codes 0 and 255, so the
+range must reach 0.24 V at ff_hot and 0.79 V at 1.08 V. An output stage is added after
+the folded cascode only if the cascode's sizing cannot bring the gate inside the range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of haald_regcas
+     - Budget
+   * - DC gain, at the gate voltages of codes 0 and 255
+     - at least 80 dB
+   * - output slew into the gate
+     - at least 50 V/us both ways
+   * - supply current
+     - at most 100 uA
+   * - offset, sigma
+     - at most 0.05 mV, so the bus difference stays within 0.07 mV sigma
+   * - phase margin of each bus loop
+     - at least 45 degrees at every code, 60 degrees as the target
+
+The offset budget is the one that the stretch row inl_mismatch needs: 2.6 LSB of INL per
+mV of bus difference gives 0.5 LSB at about 2.1 sigma of 30 seeds. The folding sinks
+must work at under 0.12 V of drain voltage to reach the bottom of the range, so their
+transconductance is close to the input pair's and their mismatch counts nearly in full.
+The pair and the sinks are therefore large, and the achieved sigma is recorded by a
+30-seed run that prints the bus difference at codes 0 and 255 beside INL.
+
+Both regulated cascodes still reference VBUSREF. A dump loop that follows OUTBUS would
+halve the offset variance, but it takes the ladder and the bus bridge out of the output
+loop's load at codes 0 and 1.
+
+The switch drivers stay on the VG net, so an on switch sees exactly VG and needs no
+offset budget. A driver rail of its own would add its buffer's offset to every switch
+(1 mV moves mid-scale DNL by about 0.08 LSB) and would still have to recover from the same
+charge within the settling time. The drivers draw 6 to 14 pC from VG in a full-scale step.
+The VG buffer's class-AB output stage must return that charge within 80 ns to 2.5 mV. The
+ladder's 33 unit gates (about 76 pF) also couple VG to the channel voltage, so the bus and
+N1 excursions of the first cut (up to 90 mV) moved VG by up to 25 mV and made it ring.
+The folded cascode's faster loops keep those excursions to a few mV.
+
+The mirror's servo must not carry a step's dip of N1 into the mirror's gate. The dip
+shrinks with the faster bus loops, and the servo's reference input sees N1 through a
+filter slow enough that a 100 ns dip of 50 mV moves the output by under 0.25 LSB after
+the step. The settling bench prints the gate's largest excursion after each step. The
+mirror's ratio error (I(N1) against 8 I(IREF)) must stay within 0.5 % at every corner
+with V(N1) down to 0.10 V.
+
+The settling budget of 200 ns is split as the plan gives it: register and driver 15 ns,
+slew 8 ns (0.4 V at 50 V/us), linear settling of both loops to 0.1 % 120 ns, with VG back
+within 2.5 mV by 80 ns.
 
 Loop probes
 -----------
@@ -96,4 +176,7 @@ Project rows
 
 signoff/haald.toml adds rows of the project's own to the locked ones: open_dump,
 stability_mirror, stability_vg_servo and stability_vg_buffer (each at least 45 degrees,
-every corner).
+every corner), monotonic_nominal (the smallest step of the linearity sweep at least 0 LSB
+at every corner on nominal devices, since the locked monotonic row covers typical only)
+and ladder_overdrive (the smallest vgs - vth of the 33 ladder units at codes 0 and 255,
+at least 0.2 V at every corner).

@@ -12,17 +12,32 @@ vddb vddb 0 {vdd}
 
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
+* replica ladder units at VG with source and drain on a bus, for the kit model's vth: no
+* unit's source sits above its bus, so these two set the smallest overdrive of the 33
+bgate replica_gate 0 v = v(xdut.vg)
+bout replica_out 0 v = v(xdut.outbus)
+bdump replica_dump 0 v = v(xdut.dumpbus)
+xreplicaout replica_out replica_gate replica_out 0 sg13_lv_nmos w=78u l=1.95u ng=1 m=1
+xreplicadump replica_dump replica_gate replica_dump 0 sg13_lv_nmos w=78u l=1.95u ng=1 m=1
+
 * trapezoidal integration: with Gear the bandgap's PNP stops the run with "timestep too
 * small" at a slot edge at ss_cold, ss_hot and ff_hot; every slot still ends at DC
 .option method=trap
 
 .control
 set num_threads=1
+save i(vmref) @n.xreplicaout.nsg13_lv_nmos[vgs] @n.xreplicaout.nsg13_lv_nmos[vth] @n.xreplicadump.nsg13_lv_nmos[vgs] @n.xreplicadump.nsg13_lv_nmos[vth]
+save @n.xdut.xopen.xmirror.xmout1.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout2.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout3.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout4.nsg13_lv_nmos[ids]
+save @n.xdut.xopen.xmirror.xmout5.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout6.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout7.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout8.nsg13_lv_nmos[ids]
 save i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)
 op
 let iout_op_code0 = i(vmeas)
 tran 1u 5120u 0 2u
-linearize i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)
+let overdrive_out = @n.xreplicaout.nsg13_lv_nmos[vgs] - @n.xreplicaout.nsg13_lv_nmos[vth]
+let overdrive_dump = @n.xreplicadump.nsg13_lv_nmos[vgs] - @n.xreplicadump.nsg13_lv_nmos[vth]
+let mirror_out = @n.xdut.xopen.xmirror.xmout1.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout2.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout3.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout4.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout5.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout6.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout7.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout8.nsg13_lv_nmos[ids]
+let mirror_error = 100 * (mirror_out / (8 * i(vmref)) - 1)
+linearize i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg) overdrive_out overdrive_dump mirror_error
 
 * the code of each slot, read back from the bit levels
 let supply = v(b7s)[5115]
@@ -55,6 +70,31 @@ let vbus_diff_code255_mv = 1e3 * (v(xdut.outbus)[full] - v(xdut.dumpbus)[full])
 let iout_code255_ua = 1e6 * i(vmeas)[full]
 let idump_code255_ua = 1e6 * i(vmdump)[full]
 print slot0_minus_op_na vn1_code0 vn1_code255 vl_code0 vl_code255 vg_code0 vg_code255
-print vbus_diff_code255_mv iout_code0_ua iout_code255_ua idump_code255_ua
+let vbus_diff_code0_mv = 1e3 * (v(xdut.outbus)[19] - v(xdut.dumpbus)[19])
+print vbus_diff_code0_mv vbus_diff_code255_mv iout_code0_ua iout_code255_ua idump_code255_ua
+
+* smallest overdrive of the ladder units, codes 0 and 255
+let overdrive_code0_v = overdrive_out[19]
+if overdrive_dump[19] < overdrive_code0_v
+  let overdrive_code0_v = overdrive_dump[19]
+end
+let overdrive_code255_v = overdrive_out[full]
+if overdrive_dump[full] < overdrive_code255_v
+  let overdrive_code255_v = overdrive_dump[full]
+end
+let overdrive_min_v = overdrive_code0_v
+if overdrive_code255_v < overdrive_min_v
+  let overdrive_min_v = overdrive_code255_v
+end
+print overdrive_code0_v overdrive_code255_v overdrive_min_v
+
+* mirror ratio, I(N1) against 8 I(IREF)
+let mirror_error_code0_pct = mirror_error[19]
+let mirror_error_code255_pct = mirror_error[full]
+let mirror_error_pct = abs(mirror_error_code0_pct)
+if abs(mirror_error_code255_pct) > mirror_error_pct
+  let mirror_error_pct = abs(mirror_error_code255_pct)
+end
+print mirror_error_code0_pct mirror_error_code255_pct mirror_error_pct
 .endc
 .end

@@ -29,6 +29,7 @@ xdut vdd 0 iref iout ioutb d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n haald
 .control
 set num_threads=1
 save i(vmeas) i(vmdump) v(xdut.xcore.outbus) v(xdut.xcore.dumpbus) v(xdut.xcore.xopen.n1) v(xdut.xcore.vg)
+save v(xdut.xcore.xopen.xregout.gate) v(xdut.xcore.xopen.xmirror.gf)
 op
 let iout_dc_code0 = i(vmeas)
 tran 0.1n 32u 0 5n
@@ -37,6 +38,8 @@ let vg = v(xdut.xcore.vg)
 
 * each step is judged against the mean of the last microsecond of its hold
 let bus_sum = iout + i(vmdump)
+let gate_out = v(xdut.xcore.xopen.xregout.gate)
+let mirror_gate = v(xdut.xcore.xopen.xmirror.gf)
 
 * step at 2 us
 meas tran final avg i(vmeas) from = 11u to = 12u
@@ -55,6 +58,17 @@ meas tran dump_min min i(vmdump) from = 2u to = 3u
 meas tran bus_sum_min min bus_sum from = 2u to = 3u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran gate_before avg gate_out from = 1.8u to = 2u
+meas tran gate_after avg gate_out from = 10u to = 11u
+let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
+meas tran gate_t10 when gate_share = 0.1 cross = 1 from = 2u to = 11u
+meas tran gate_t90 when gate_share = 0.9 cross = 1 from = 2u to = 11u
+let gate_slew_v_per_us = 0.8 * abs(gate_after - gate_before) / (gate_t90 - gate_t10) * 1e-6
+meas tran mirror_gate_final avg mirror_gate from = 10u to = 11u
+let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
+meas tran mirror_gate_peak max mirror_gate_error from = 2u to = 11u
+let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
+print gate_slew_v_per_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 * step at 12 us
@@ -74,6 +88,17 @@ meas tran dump_min min i(vmdump) from = 12u to = 13u
 meas tran bus_sum_min min bus_sum from = 12u to = 13u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran gate_before avg gate_out from = 11.8u to = 12u
+meas tran gate_after avg gate_out from = 20u to = 21u
+let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
+meas tran gate_t10 when gate_share = 0.1 cross = 1 from = 12u to = 21u
+meas tran gate_t90 when gate_share = 0.9 cross = 1 from = 12u to = 21u
+let gate_slew_v_per_us = 0.8 * abs(gate_after - gate_before) / (gate_t90 - gate_t10) * 1e-6
+meas tran mirror_gate_final avg mirror_gate from = 20u to = 21u
+let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
+meas tran mirror_gate_peak max mirror_gate_error from = 12u to = 21u
+let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
+print gate_slew_v_per_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 * step at 22 us
@@ -93,6 +118,17 @@ meas tran dump_min min i(vmdump) from = 22u to = 23u
 meas tran bus_sum_min min bus_sum from = 22u to = 23u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran gate_before avg gate_out from = 21.8u to = 22u
+meas tran gate_after avg gate_out from = 30u to = 31u
+let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
+meas tran gate_t10 when gate_share = 0.1 cross = 1 from = 22u to = 31u
+meas tran gate_t90 when gate_share = 0.9 cross = 1 from = 22u to = 31u
+let gate_slew_v_per_us = 0.8 * abs(gate_after - gate_before) / (gate_t90 - gate_t10) * 1e-6
+meas tran mirror_gate_final avg mirror_gate from = 30u to = 31u
+let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
+meas tran mirror_gate_peak max mirror_gate_error from = 22u to = 31u
+let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
+print gate_slew_v_per_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 meas tran iout_hold_code0 avg i(vmeas) from = 21u to = 22u

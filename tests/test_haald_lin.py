@@ -108,6 +108,76 @@ def test_binary_bit6_high():
     assert lin.dnl_lsb == pytest.approx(max(abs(up), abs(down)), abs=TOL)
 
 
+def first_step(d, i0=I0, lsb=LSB):
+    """Ideal ladder whose code-0 current sits d LSB above its place."""
+    return [i0 + d * lsb] + [i0 + k * lsb for k in range(1, 256)]
+
+
+def last_step(d, i0=I0, lsb=LSB):
+    """Ideal ladder whose code-255 current sits d LSB above its place."""
+    return [i0 + k * lsb for k in range(255)] + [i0 + (255 + d) * lsb]
+
+
+@pytest.mark.parametrize("d", [0.5, 1.24, -0.6])
+def test_first_step_only(d):
+    # span (255 - d) LSB, so LSB' = LSB (255 - d) / 255
+    # DNL(1) = (1 - d) 255 / (255 - d) - 1 = -254 d / (255 - d), every other step d / (255 - d)
+    # INL(k) = -d (255 - k) / (255 - d) for k >= 1, largest at k = 1
+    lin = analyse(first_step(d))
+    dnl1 = -254 * d / (255 - d)
+    assert lin.dnl[1] == pytest.approx(dnl1, abs=TOL)
+    assert lin.dnl_lsb == pytest.approx(abs(dnl1), abs=TOL)
+    for k in (2, 128, 255):
+        assert lin.dnl[k] == pytest.approx(d / (255 - d), abs=TOL)
+    assert lin.step_min_lsb == pytest.approx(1 + min(dnl1, d / (255 - d)), abs=TOL)
+    assert lin.inl[1] == pytest.approx(-d * 254 / (255 - d), abs=TOL)
+    assert lin.inl_lsb == pytest.approx(abs(d) * 254 / (255 - d), abs=TOL)
+
+
+def test_first_step_negative():
+    # code 0 carries 1.24 LSB too much, as an output loop that loses its gate at code 0
+    lin = analyse(first_step(1.24))
+    assert lin.step_min_lsb == pytest.approx(1 - 254 * 1.24 / 253.76, abs=TOL)
+    assert lin.step_min_lsb < 0
+    assert lin.dnl.index(min(lin.dnl)) == 1
+
+
+@pytest.mark.parametrize("d", [0.5, -1.3, 0.9])
+def test_last_step_only(d):
+    # span (255 + d) LSB; DNL(255) = 254 d / (255 + d), every other step -d / (255 + d)
+    # INL(k) = -k d / (255 + d) for k <= 254, largest at k = 254; INL(255) = 0
+    lin = analyse(last_step(d))
+    dnl255 = 254 * d / (255 + d)
+    assert lin.dnl[255] == pytest.approx(dnl255, abs=TOL)
+    assert lin.dnl_lsb == pytest.approx(abs(dnl255), abs=TOL)
+    for k in (1, 128, 254):
+        assert lin.dnl[k] == pytest.approx(-d / (255 + d), abs=TOL)
+    assert lin.step_min_lsb == pytest.approx(1 + min(dnl255, -d / (255 + d)), abs=TOL)
+    assert lin.inl[254] == pytest.approx(-254 * d / (255 + d), abs=TOL)
+    assert lin.inl_lsb == pytest.approx(254 * abs(d) / (255 + d), abs=TOL)
+
+
+def test_last_step_negative():
+    lin = analyse(last_step(-1.3))
+    assert lin.step_min_lsb == pytest.approx(1 - 254 * 1.3 / 253.7, abs=TOL)
+    assert lin.step_min_lsb < 0
+    assert lin.dnl.index(min(lin.dnl)) == 255
+
+
+@pytest.mark.parametrize("shape, d, code", [(first_step, 1.24, 1), (last_step, -1.3, 255)])
+def test_end_steps_through_cli_both_orders(tmp_path, shape, d, code):
+    cur = shape(d)
+    lin = analyse(cur)
+    printed = []
+    for name, order in (("up", range(256)), ("down", range(255, -1, -1))):
+        out = run_cli(write_sweep(tmp_path / (name + ".txt"), cur, order))
+        assert out.returncode == 0, out.stderr
+        printed.append(parse_cli(out.stdout))
+    assert printed[0] == printed[1]
+    assert printed[0]["dnl_lsb"] == pytest.approx(abs(lin.dnl[code]), abs=1e-8)
+    assert printed[0]["step_min_lsb"] == pytest.approx(1 + lin.dnl[code], abs=1e-8)
+
+
 def test_inl_dnl_function():
     cur = bow(1.0 * LSB / 16256)
     inl, dnl = inl_dnl(cur)

@@ -16,7 +16,7 @@ C {lab_pin.sym} -380 270 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -420 300 0 0 {name=l2 lab=gin}
 C {lab_pin.sym} -380 330 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 300 0 1 {name=l4 lab=VSS}
-T {W/L = 80 keeps 64 uA in weak inversion, so the drain needs under 0.1 V} -420 360 0 0 0.2 0.2 {}
+T {W/L = 20 (40/2 um) at 64 uA gives vgs - vth of 0.14 to 0.18 V, so at V(N1) every unit runs below saturation and the drain servo keeps input and outputs at one Vds} -420 360 0 0 0.2 0.2 {}
 T {L = 2 um keeps the output conductance low at 0.125 V} -420 380 0 0 0.2 0.2 {}
 T {eight output units, each equal to the input unit} -200 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 300 0 0 {name=MOUT1 l=2u w=40u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
