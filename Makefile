@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists ctrl models test typical offset blocks plots clean
+.PHONY: all netlists ctrl models test typical offset blocks crossings plots clean
 
 all: netlists ctrl models tb/codes_gray.spice
 
@@ -71,6 +71,13 @@ blocks: all
 	  sh tb/run_deck.sh $$deck $(CORNER) build/blocks/$(CORNER)/$$name || exit 1; \
 	  echo "== $$name"; grep -E '^[a-z_0-9]+ += ' build/blocks/$(CORNER)/$$name/run.log; \
 	done
+
+# each block's shortest bench and the DAC's linearity and settling at the crossings of the
+# specification's ranges, outside CI: the record is in doc/crossings.rst
+CROSSINGS := ss_cold_hv ff_hot_lv ff_cold ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs sf_cold sf_hot fs_cold fs_hot
+CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity.spice tb/settling.spice
+crossings: all
+	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 
 # datasheet figures at tt from the schematic: doc/linearity.png and doc/settling.png
 plots: all

@@ -7,7 +7,7 @@ root=$(pwd)
 mkdir -p "$folder"
 {
   echo "* $deck at $corner, run by tb/run_deck.sh"
-  cat "build/models/$corner.inc"
+  sh tb/models.sh "$corner"
   echo ".option method=gear reltol=1e-4"
   for cell in build/xschem/*.spice; do echo ".include $root/$cell"; done
   echo ".include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
