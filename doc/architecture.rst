@@ -37,18 +37,17 @@ Cells
        gate leaves VG - 0.1 V 3.2 ns after the on-going gate reaches it, and N1 dips
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
-     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail), NMOS
-       folding sinks, NMOS cascodes and a cascoded PMOS load, driving the gate of an NMOS
-       output cascode. The gate is the OTA's output node and its dominant pole, with
-       cap_cmim beside the cascode's own gate capacitance. The inverting input is a pin of
-       its own (SENSE), joined to the bus in haald_core. Budgets are listed below.
+     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail) and a
+       common-source NMOS output stage that drives the gate of an NMOS output cascode.
+       The inverting input is a pin of its own (SENSE), joined to the bus in haald_core.
+       See "Regulated cascode" below.
    * - haald_bias
      - Self-biased bandgap current from diode-connected pnpMPA transistors with start-up;
        VBUSREF is that current in an rppd, filtered to an 8 kHz pole, with an NMOS
        fast-charge switch across the filter resistor released by a timer. VG comes from
        a 1/16 replica unit servoed to an rppd, through a flipped-follower buffer with
-       80 pF of cap_cmim. The switch drivers take their gate charge from the VG net itself,
-       and the buffer must put VG back within 2.5 mV 80 ns after a full-scale step. Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
+       80 pF of cap_cmim, which returns the switch drivers' gate charge (see "VG and the
+       switch drivers" below). Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
        sinks of 10, 10 and 5 uA, and a 1 kohm rppd bridge from OUTBUS to DUMPBUS.
    * - haald_ioutb
      - PMOS from VDD to IOUTB, gate on VSS, for an IOUTB pin left open.
@@ -62,32 +61,52 @@ Revised blocks
 --------------
 
 The first circuit missed settling at every corner and DNL and INL at ff_hot, because its
-regulated cascode was a two-stage Miller OTA. That OTA slewed at about 3 V/us and lost
-about 20 dB of gain at ff_hot, and at code 0 the output cascode's gate fell out of its
-range there. The regulated cascode is now the folded-cascode OTA that the specification
-names, and the budgets below apply to every corner and every crossing of the
-specification's ranges.
+regulated cascode was a two-stage Miller OTA with a simple input pair. It slewed at about
+3 V/us and lost about 20 dB of gain at ff_hot, and at code 0 the output cascode's gate fell
+out of its range there. The blocks below were revised and the revision was reviewed again
+before any of it was drawn. The findings of that review are in the design review, and
+the budgets here already carry their fixes. Every budget applies at every corner and at
+every crossing of the specification's ranges.
 
-The output cascode's gate must cover the span measured on the first cut (48/0.5 um
-cascode, operating points of haald_core at codes 0 and 255):
+Regulated cascode
+~~~~~~~~~~~~~~~~~
+
+haald_regcas is a folded-cascode OTA (PMOS input pair at 0.2 V with its wells on the tail,
+NMOS folding sinks, NMOS cascodes, cascoded PMOS load) followed by a common-source NMOS
+output stage whose output is the output cascode's gate. A single folded-cascode stage
+cannot reach 80 dB here, because an lv NMOS gives a gm/gds of at most about 84 even at
+L = 8 um, and its output could not swing low enough. The output stage supplies both the
+gain and the range, and lets the folded cascode's output sit near mid-supply, where its
+folding sinks can run in strong inversion. The two stages are compensated so that the
+loop keeps its margin at every code. Both instances reference VBUSREF.
+
+With a 48/0.5 um cascode from a 0.2 V bus, the gate must reach these voltages (kit model,
+single device, drain at 1.0 V):
 
 .. list-table::
    :header-rows: 1
 
-   * - Cascode
-     - Lowest gate
-     - Highest gate
-   * - output (1 to 511 uA)
-     - 0.29 V at code 0, ff_hot
-     - 0.74 V at code 255, ss_cold
-   * - dump (66 to 576 uA)
-     - 0.42 V at code 255, ff_hot
-     - 0.72 V at code 0, ss_cold
+   * - Cascode current
+     - ff, 95 C
+     - fs, 95 C
+     - ss, -20 C, 1.08 V
+   * - 1 uA (code 0)
+     - 0.18 V
+     - 0.20 V
+     -
+   * - 3 uA (code 1)
+     - 0.22 V
+     - 0.24 V
+     -
+   * - 511 uA (code 255)
+     -
+     -
+     - about 0.74 V
 
 The edge of the OTA's output range is the output voltage at which its DC gain falls to
-80 dB. The gate must lie at least 50 mV inside that range at codes 0 and 255, so the
-range must reach 0.24 V at ff_hot and 0.79 V at 1.08 V. An output stage is added after
-the folded cascode only if the cascode's sizing cannot bring the gate inside the range.
+80 dB. The gate must lie at least 50 mV inside that range at codes 0 and 255, so the range
+reaches 0.13 V at ff_hot and 0.79 V at 1.08 V. The output cascode may be resized to centre
+the span.
 
 .. list-table::
    :header-rows: 1
@@ -97,44 +116,65 @@ the folded cascode only if the cascode's sizing cannot bring the gate inside the
    * - DC gain, at the gate voltages of codes 0 and 255
      - at least 80 dB
    * - output slew into the gate
-     - at least 50 V/us both ways
+     - at least 20 V/us both ways, 50 V/us as the target
    * - supply current
      - at most 100 uA
    * - offset, sigma
-     - at most 0.05 mV, so the bus difference stays within 0.07 mV sigma
+     - at most 0.1 mV (0.05 mV as the target for the stretch row)
    * - phase margin of each bus loop
      - at least 45 degrees at every code, 60 degrees as the target
 
-The offset budget is the one that the stretch row inl_mismatch needs: 2.6 LSB of INL per
-mV of bus difference gives 0.5 LSB at about 2.1 sigma of 30 seeds. The folding sinks
-must work at under 0.12 V of drain voltage to reach the bottom of the range, so their
-transconductance is close to the input pair's and their mismatch counts nearly in full.
-The pair and the sinks are therefore large, and the achieved sigma is recorded by a
-30-seed run that prints the bus difference at codes 0 and 255 beside INL.
+Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
+about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,
+and the dip reaches the mirror (below), so the dip area of N1 is held to 0.8 mV us.
+A single stage would have to trade slew against crossover (slew over crossover is fixed
+by the pair's gm/Id), which is one more reason for the output stage.
 
-Both regulated cascodes still reference VBUSREF. A dump loop that follows OUTBUS would
-halve the offset variance, but it takes the ladder and the bus bridge out of the output
-loop's load at codes 0 and 1.
+The offset budget follows from the monotonic row: the DNL at code 128 moves about 1.1 LSB
+per mV of bus difference, so two OTAs at 0.1 mV each give 0.16 LSB sigma, inside the
+plan's 0.23 LSB. The stretch row inl_mismatch needs about 0.05 mV each, at 2.6 LSB of INL
+per mV of bus difference (measured; a linear ladder gives 3.0), which would take about
+100,000 um2 of gate per OTA and is not pursued. A 30-seed run prints the bus difference at
+codes 0 and 255 beside INL. A dump loop that follows OUTBUS would halve the offset
+variance, but it takes the ladder and the bus bridge out of the output loop's load at
+codes 0 and 1, so it is not used.
 
-The switch drivers stay on the VG net, so an on switch sees exactly VG and needs no
-offset budget. A driver rail of its own would add its buffer's offset to every switch
-(1 mV moves mid-scale DNL by about 0.08 LSB) and would still have to recover from the same
-charge within the settling time. The drivers draw 6 to 14 pC from VG in a full-scale step.
-The VG buffer's class-AB output stage must return that charge within 80 ns to 2.5 mV. The
-ladder's 33 unit gates (about 76 pF) also couple VG to the channel voltage, so the bus and
-N1 excursions of the first cut (up to 90 mV) moved VG by up to 25 mV and made it ring.
-The folded cascode's faster loops keep those excursions to a few mV.
+VG and the switch drivers
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The mirror's servo must not carry a step's dip of N1 into the mirror's gate. The dip
-shrinks with the faster bus loops, and the servo's reference input sees N1 through a
-filter slow enough that a 100 ns dip of 50 mV moves the output by under 0.25 LSB after
-the step. The settling bench prints the gate's largest excursion after each step. The
-mirror's ratio error (I(N1) against 8 I(IREF)) must stay within 0.5 % at every corner
-with V(N1) down to 0.10 V.
+The switch drivers stay on the VG net, so an on switch sees exactly VG and needs no offset
+budget. A driver rail of its own would add its buffer's offset to every switch (1 mV moves
+mid-scale DNL by about 0.08 LSB) and would still have to recover from the same charge in
+the same time. The drivers draw 4 to 9 pC from VG in a full-scale step, and the VG buffer's
+class-AB output must return it within 80 ns to 2.5 mV. The 33 unit gates (about 76 pF)
+also couple VG to the channel, so the first cut's bus and N1 excursions (up to 90 mV) moved
+VG by up to 25 mV. The faster bus loops keep those excursions small.
 
-The settling budget of 200 ns is split as the plan gives it: register and driver 15 ns,
-slew 8 ns (0.4 V at 50 V/us), linear settling of both loops to 0.1 % 120 ns, with VG back
-within 2.5 mV by 80 ns.
+The first cut servoed the replica unit to a fixed V_L of about 75 mV set by an rppd. At
+ss_hot that needs VG of about 0.97 V, above the 0.90 V ceiling, so VG clamped there (and
+at ff_hot) and followed the supply. The servo's target becomes a voltage that rises with
+temperature, from about 70 mV at -20 C to about 90 mV at 95 C, set by a ratio of
+resistors from the bias core's PTAT current. VG then stays between 0.66 and 0.89 V with at
+least 0.30 V of overdrive at ss, -20 C, and N1 stays at or above 0.10 V.
+
+Mirror
+~~~~~~
+
+At V(N1) the first cut's mirror units run below saturation, so their output conductance
+(1.25 mS at tt, 2.3 mS at ss_hot) is three to six times the ripple allocation, their large
+gate-drain capacitance couples a dip of N1 straight into the filtered gate (5 mV at tt),
+and the drain servo carries the dip into the gate a second time. The mirror must keep the
+output's error after a step within 0.25 LSB 200 ns after it for an N1 dip of 0.8 mV us, at
+every corner, and its output conductance within the ripple allocation. Its ratio error,
+I(N1) against 8 I(IREF), stays within 0.5 % at every corner with V(N1) down to 0.10 V.
+The settling bench prints the mirror gate's largest excursion after each step.
+
+Settling
+~~~~~~~~
+
+The 200 ns settling time is budgeted as register and driver 15 ns, slew of at most 0.37 V
+at 20 V/us 19 ns, linear settling of both loops to 0.1 % 120 ns, with VG back within 2.5 mV
+by 80 ns.
 
 Loop probes
 -----------

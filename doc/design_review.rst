@@ -129,3 +129,144 @@ Second review
        start-up circuit.
      - startup bench (at most 18.1 us, ss_hot); the planted fault that leaves the switch
        gate on VSS makes the row fail (61 us at tt).
+
+Review of the first circuit
+---------------------------
+
+The first circuit was read and run at its corners (schematic). Each case below gives what
+was found and how the revised blocks answer it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Full-scale step at tt: the two-stage Miller OTA slews the output cascode's gate at
+       about 2.3 V/us, OUTBUS dips to 0.11 V and the output settles in 214 to 472 ns
+       (4.4 us at the hot corners). At ff_hot the gain falls to about 61 dB, the code-0
+       current is 4.9 uA and the 0 to 1 step is -0.24 LSB (DNL 1.82, INL 2.43 LSB).
+     - blocks settling, dnl, inl
+     - Folded-cascode OTA with a common-source output stage (see R9 and R10 below for
+       why the output stage is needed).
+     - rows settling, dnl, inl and the project row monotonic_nominal (smallest step at
+       least 0 at every corner on nominal devices); settling prints the gate's slew;
+       linearity prints the bus difference at codes 0 and 255 and the code-0 current;
+       loop prints the loop gain at codes 0 and 255; the regulated cascode's block bench
+       prints its output range against the gate voltage.
+   * - C2
+     - Full-scale step at tt: the drivers' gate charge pulls VG down 42 to 49 mV and VG
+       rings, back within 2.5 mV only after 203 to 254 ns.
+     - blocks settling
+     - Drivers stay on the VG net (no offset budget); a faster class-AB VG buffer and
+       smaller bus excursions.
+     - settling prints vg_droop_mv and vg_recovery_ns against 2.5 mV in 80 ns.
+   * - C3
+     - No bench printed the ladder units' overdrive, which the specification bounds at
+       0.2 V (0.29 V at ss_cold by hand).
+     - requirement not shown
+     - Replica units at VG with source and drain on each bus give the kit model's vth.
+     - project row ladder_overdrive (at least 0.2 V, every corner).
+   * - C4
+     - 30 seeds at tt: INL 1.41 LSB against the stretch row's 0.5 LSB, set by the two
+       OTAs' offsets (2.6 LSB per mV of bus difference).
+     - stretch row missed
+     - Offset budget of 0.1 mV sigma per OTA for the monotonic row; 0.05 mV, which the
+       stretch row needs, would take about 100,000 um2 of gate per OTA (R11).
+     - 30-seed linearity prints the bus difference at codes 0 and 255 beside INL.
+   * - C5
+     - V(N1) is 0.108 V at ss_hot against the plan's 0.12 V.
+     - plan figure
+     - The floor becomes 0.10 V with the mirror's ratio error printed.
+     - project row mirror_ratio (at most 0.5 %, every corner); at ff_hot the first cut
+       read 0.72 %.
+   * - C6
+     - 2.2 ohm of extra route in the MSB leg gives -0.96 LSB of DNL; CI extracts
+       capacitance only.
+     - blocks dnl, inl once drawn
+     - The layout matches each leg's route to its sense point within 0.3 ohm for the MSB
+       leg, doubling for each lower bit, with one star point a bus.
+     - the recorded rc run (make ladder-rc).
+   * - C7
+     - The INL and DNL tests passed code that skipped the first or the last step; the
+       mirror's comment gave W/L = 80 for a 40/2 um unit.
+     - hides a failure
+     - Sweeps whose largest DNL and smallest step sit at code 1 or at code 255, both
+       orders and through the command line; the comment gives W/L = 20.
+     - tests/test_haald_lin.py (first_step and last_step cases).
+   * - C8
+     - 0 to 255 at ff_hot: N1 dips to 0.08 V for about 100 ns, the mirror's gate moves
+       and the output stays 1.3 to 2 uA high for about 5 us.
+     - blocks settling
+     - N1's dip area held to 0.8 mV us by faster loops, and a mirror whose gate does not
+       carry the dip (R12).
+     - settling prints the mirror gate's largest excursion after each step.
+
+Review of the revised blocks
+----------------------------
+
+The revised plan was read by a reviewer with only the specification and the plan, who ran
+single kit devices and the ladder alone in ngspice but no OTA or loop. The plan was then
+fixed as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9
+     - A single folded-cascode stage with a 0.24 V output at ff, 95 C: the NMOS half
+       gives at most 48 dB there and 63 to 71 dB near mid-supply, because an lv NMOS
+       reaches a gm/gds of only about 84 even at L = 8 um. A 0.35 V gate move at 63 dB
+       leaves 0.25 to 0.4 mV of bus difference, about 1 LSB of INL.
+     - blocks inl at ff_hot
+     - Common-source NMOS output stage after the folded cascode, which then sits near
+       mid-supply.
+     - loop prints the loop gain at codes 0 and 255; the regulated cascode's block bench
+       prints the OTA's gain at both gate voltages at every corner.
+   * - R10
+     - The plan's lowest gate (0.29 V at code 0, ff_hot) was where the first cut's OTA
+       stuck. A 48/0.5 um cascode at 1 uA needs 0.18 V at ff, 95 C (0.22 V at code 1), so
+       a stage that stops at 0.24 V passes about 5 uA at codes 0 and 1 and gives about
+       -1 LSB of DNL at code 1.
+     - blocks dnl at ff_hot
+     - The output range reaches 0.13 V at ff_hot, through the output stage.
+     - project row monotonic_nominal; linearity prints the code-0 current.
+   * - R11
+     - Slew over crossover is fixed by the pair's gm/Id in a single stage, so 50 V/us asks
+       for a 50 to 79 MHz crossover, above the bus pole. 0.05 mV of offset would take
+       100,000 to 185,000 um2 of gate per OTA.
+     - plan figures contradict
+     - Slew at least 20 V/us, set by N1's dip (8 V/us would meet the settling time
+       alone); offset 0.1 mV per OTA for the monotonic row, 0.05 mV left as the stretch
+       target.
+     - settling prints the gate's slew and N1's dip; 30-seed linearity.
+   * - R12
+     - The triode mirror (gds/Id 2.4 to 4.5 /V) turns a 50 mV, 100 ns dip of N1 into 0.8
+       to 1.5 LSB of output error about 1.2 us after a step through the servo's 2 us
+       filter.
+     - blocks settling
+     - N1's dip area held to 0.8 mV us and the mirror's response to it within 0.25 LSB
+       after 200 ns.
+     - settling at every corner, which judges each step to the end of a 10 us hold.
+   * - R13
+     - The mirror's output conductance is 1.25 to 2.3 mS against the 0.4 mS of the ripple
+       allocation, so 0.5 mV of common bus ripple gives up to 0.43 uA at ss_hot.
+     - degrades ripple_1mhz at ss_hot
+     - A mirror nearer saturation, or common bus ripple held to 0.25 mV.
+     - ripple at every corner.
+   * - R14
+     - Holding V_L at 75 mV at ss, 95 C needs VG of 0.97 V (1.05 V with rppd at -10 %),
+       above the 0.90 V ceiling, so VG clamps and follows the supply.
+     - degrades ripple_1mhz, plan figure
+     - V_L rises with temperature (about 70 mV at -20 C to 90 mV at 95 C) from a PTAT
+       target set by a ratio of resistors.
+     - linearity prints VG and V_L at codes 0 and 255; ripple at ss_hot.
