@@ -40,6 +40,7 @@ let vg = v(xdut.xcore.vg)
 let bus_sum = iout + i(vmdump)
 let gate_out = v(xdut.xcore.xopen.xregout.gate)
 let mirror_gate = v(xdut.xcore.xopen.xmirror.gf)
+let n1 = v(xdut.xcore.xopen.n1)
 
 * step at 2 us
 meas tran final avg i(vmeas) from = 11u to = 12u
@@ -58,6 +59,11 @@ meas tran dump_min min i(vmdump) from = 2u to = 3u
 meas tran bus_sum_min min bus_sum from = 2u to = 3u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran n1_before avg n1 from = 1.8u to = 2u
+let n1_below = n1_before - n1
+let n1_dip = (n1_below + abs(n1_below)) / 2
+meas tran n1_dip_integral integ n1_dip from = 2u to = 3u
+let n1_dip_area_mv_us = n1_dip_integral * 1e9
 meas tran gate_before avg gate_out from = 1.8u to = 2u
 meas tran gate_after avg gate_out from = 10u to = 11u
 let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
@@ -68,7 +74,7 @@ meas tran mirror_gate_final avg mirror_gate from = 10u to = 11u
 let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
 meas tran mirror_gate_peak max mirror_gate_error from = 2u to = 11u
 let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
-print gate_slew_v_per_us mirror_gate_excursion_mv
+print gate_slew_v_per_us n1_dip_area_mv_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 * step at 12 us
@@ -88,6 +94,11 @@ meas tran dump_min min i(vmdump) from = 12u to = 13u
 meas tran bus_sum_min min bus_sum from = 12u to = 13u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran n1_before avg n1 from = 11.8u to = 12u
+let n1_below = n1_before - n1
+let n1_dip = (n1_below + abs(n1_below)) / 2
+meas tran n1_dip_integral integ n1_dip from = 12u to = 13u
+let n1_dip_area_mv_us = n1_dip_integral * 1e9
 meas tran gate_before avg gate_out from = 11.8u to = 12u
 meas tran gate_after avg gate_out from = 20u to = 21u
 let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
@@ -98,7 +109,7 @@ meas tran mirror_gate_final avg mirror_gate from = 20u to = 21u
 let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
 meas tran mirror_gate_peak max mirror_gate_error from = 12u to = 21u
 let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
-print gate_slew_v_per_us mirror_gate_excursion_mv
+print gate_slew_v_per_us n1_dip_area_mv_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 * step at 22 us
@@ -118,6 +129,11 @@ meas tran dump_min min i(vmdump) from = 22u to = 23u
 meas tran bus_sum_min min bus_sum from = 22u to = 23u
 let dump_min_ua = dump_min * 1e6
 let bus_sum_min_ua = bus_sum_min * 1e6
+meas tran n1_before avg n1 from = 21.8u to = 22u
+let n1_below = n1_before - n1
+let n1_dip = (n1_below + abs(n1_below)) / 2
+meas tran n1_dip_integral integ n1_dip from = 22u to = 23u
+let n1_dip_area_mv_us = n1_dip_integral * 1e9
 meas tran gate_before avg gate_out from = 21.8u to = 22u
 meas tran gate_after avg gate_out from = 30u to = 31u
 let gate_share = (gate_out - gate_before) / (gate_after - gate_before)
@@ -128,7 +144,7 @@ meas tran mirror_gate_final avg mirror_gate from = 30u to = 31u
 let mirror_gate_error = abs(mirror_gate - mirror_gate_final)
 meas tran mirror_gate_peak max mirror_gate_error from = 22u to = 31u
 let mirror_gate_excursion_mv = mirror_gate_peak * 1e3
-print gate_slew_v_per_us mirror_gate_excursion_mv
+print gate_slew_v_per_us n1_dip_area_mv_us mirror_gate_excursion_mv
 print settle_ns vg_droop_mv vg_recovery_ns n1_min outbus_min dump_min_ua bus_sum_min_ua
 
 meas tran iout_hold_code0 avg i(vmeas) from = 21u to = 22u
