@@ -47,7 +47,7 @@ C {lab_pin.sym} 1480 -600 0 0 {name=l22 lab=IB}
 C {lab_pin.sym} 1520 -570 0 1 {name=l23 lab=vbn3}
 C {lab_pin.sym} 1520 -600 0 1 {name=l24 lab=VDD}
 T {2 uA output sink reference} 1540 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MN3B l=4u w=20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -600 0 0 {name=MN3B l=2u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -630 0 1 {name=l25 lab=vbn3}
 C {lab_pin.sym} 1780 -600 0 0 {name=l26 lab=vbn3}
 C {lab_pin.sym} 1820 -570 0 1 {name=l27 lab=VSS}
@@ -64,7 +64,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 280 -200 0 0 {name=l34 lab=SENSE}
 C {lab_pin.sym} 320 -170 0 1 {name=l35 lab=xd}
 C {lab_pin.sym} 320 -200 0 1 {name=l36 lab=tail}
-T {weak inversion, well on the tail; 900 um2 gives 105 uV sigma, a larger pair puts its drain charge zero under crossover} 340 -160 0 0 0.15 0.15 {}
+T {weak inversion, well on the tail; 900 um2 for 105 uV sigma} 340 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2 l=3u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 580 -200 0 0 {name=l38 lab=VREF}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=yd}
 C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=pd}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VDD}
-T {small, so the mirror pole stays near 20 MHz} 1240 240 0 0 0.15 0.15 {}
+T {small, so the mirror pole stays above the crossover} 1240 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=ML2 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 lab=yd}
@@ -125,9 +125,9 @@ C {lab_pin.sym} -20 600 0 0 {name=l74 lab=y}
 C {lab_pin.sym} 20 630 0 1 {name=l75 lab=gate}
 C {lab_pin.sym} 20 600 0 1 {name=l76 lab=VDD}
 T {density of ML1, so y sits at yd} 40 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MN2 l=4u w=200u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MN2 l=2u w=100u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 570 0 1 {name=l77 lab=gate}
-C {lab_pin.sym} 280 600 0 0 {name=l78 lab=vbn3}
+C {lab_pin.sym} 280 600 0 0 {name=l78 lab=gn}
 C {lab_pin.sym} 320 630 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} 320 600 0 1 {name=l80 lab=VSS}
 T {20 uA in weak inversion, gain down to 0.13 V} 340 640 0 0 0.15 0.15 {}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1200 1030 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 1 {name=l95 lab=gate}
 C {lab_pin.sym} 1500 1030 0 1 {name=l96 lab=cz}
-T {3.75 pF Miller; less drops the dump loop under 45 degrees at ff_hot} 1540 1040 0 0 0.15 0.15 {}
+T {3.75 pF Miller; 3 pF leaves the dump loop under 60 degrees at code 0} 1540 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 1 {name=l97 lab=cz}
 C {lab_pin.sym} 1800 1030 0 1 {name=l98 lab=y}
@@ -179,3 +179,11 @@ C {lab_pin.sym} 3000 1030 0 1 {name=l106 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 1000 0 0 {name=CP5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3300 970 0 1 {name=l107 lab=tail}
 C {lab_pin.sym} 3300 1030 0 1 {name=l108 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2700 570 0 1 {name=l109 lab=y}
+C {lab_pin.sym} 2700 630 0 1 {name=l110 lab=gn}
+T {drives MN2 with y above 0.3 MHz, so the gate is pulled down as hard as MO pulls it up} 2740 640 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RB w=0.5e-6 l=960e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3000 570 0 1 {name=l111 lab=vbn3}
+C {lab_pin.sym} 3000 630 0 1 {name=l112 lab=gn}
+T {0.5 Mohm, holds MN2 at its 20 uA bias at DC} 3040 640 0 0 0.15 0.15 {}

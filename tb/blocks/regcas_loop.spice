@@ -11,9 +11,10 @@ vref vr 0 0.2
 rref vr vref 100k
 cref vref 0 10p
 
-* the sense pin's gate is far above the bus impedance, so voltage injection alone gives the loop gain
+* double injection (Middlebrook) at the sense pin, because the input pair's gate loads the bus
 xdut vdd 0 vref sense bus out ib haald_regcas
-vinject sense bus dc 0 ac 1
+vinject sense bus dc 0 ac 0
+iinject 0 bus dc 0 ac 0
 
 * ladder seen from the bus, bus capacitance of the switches, and the code's current
 rlad bus bh 588
@@ -31,8 +32,17 @@ set num_threads=1
 * output bus at codes 255 and 0, dump bus at code 0 with the reference's extra 64 uA
 foreach current 511u 1u 576u
   alter isink dc = $current
+  alter @vinject[acmag] = 1
+  alter @iinject[acmag] = 0
   ac dec 40 1k 1g
-  let gain = -v(bus) / v(sense)
+  let tv = -v(bus) / v(sense)
+  set voltage_plot = $curplot
+  alter @vinject[acmag] = 0
+  alter @iinject[acmag] = 1
+  ac dec 40 1k 1g
+  let ti = -1 - 1 / i(vinject)
+  let tv = {$voltage_plot}.tv
+  let gain = (tv * ti - 1) / (tv + ti + 2)
   let gain_db = db(gain)
   let phase_deg = cph(gain) * 180 / pi
   meas ac crossover when gain_db = 0 fall = last
