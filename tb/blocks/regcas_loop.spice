@@ -17,6 +17,7 @@ vinject sense bus dc 0 ac 0
 iinject 0 bus dc 0 ac 0
 
 * ladder seen from the bus, bus capacitance of the switches, and the code's current
+* the core's loop bench gives 15 to 25 degrees less at the dump bus's code 0, so this bench only screens sizes
 rlad bus bh 588
 vbh bh 0 0.2
 cbus bus 0 5p
