@@ -224,10 +224,10 @@ C {lab_pin.sym} 660 1070 0 1 {name=l131 lab=VDD}
 C {lab_pin.sym} 620 1100 0 0 {name=l132 lab=pg}
 C {lab_pin.sym} 660 1130 0 1 {name=l133 lab=nd2}
 C {lab_pin.sym} 660 1100 0 1 {name=l134 lab=VDD}
-C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=RREF w=0.5u l=22.85u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 960 1100 0 0 {name=RREF w=0.5u l=34.4u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1070 0 1 {name=l135 lab=nd2}
 C {lab_pin.sym} 960 1130 0 1 {name=l136 lab=ns}
-T {set at tt for 146 ohm per ladder unit, carries a quarter of the replica current} 1000 1140 0 0 0.2 0.2 {}
+T {sets the replica drop; with the PTAT share of its current, V_L is 71 mV at ss, -20 C and 91 mV at ss, 95 C} 1000 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1280 1100 0 0 {name=RS w=0.5u l=12.7u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 1070 0 1 {name=l137 lab=ns}
 C {lab_pin.sym} 1280 1130 0 1 {name=l138 lab=VSS}
@@ -281,18 +281,18 @@ T {limits vin at start-up so that VG does not wind up to VDD} 1640 1360 0 0 0.2 
 C {sg13g2_pr/rppd.sym} 1920 1320 0 0 {name=RZ w=0.5u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1290 0 1 {name=l173 lab=ncz}
 C {lab_pin.sym} 1920 1350 0 1 {name=l174 lab=o1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1320 0 0 {name=MF l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1320 0 0 {name=MF l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1290 0 1 {name=l175 lab=VG}
 C {lab_pin.sym} 2220 1320 0 0 {name=l176 lab=vin}
 C {lab_pin.sym} 2260 1350 0 1 {name=l177 lab=nx}
 C {lab_pin.sym} 2260 1320 0 1 {name=l178 lab=VG}
-T {sensing device of the flipped follower} 2280 1360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MNX l=2u w=4u ng=1 m=18 model=sg13_lv_nmos spiceprefix=X}
+T {sensing device of the flipped follower; 8 um keeps its gate, the servo output, at 0.13 V or more, where MNC still has gain} 2280 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1540 0 0 {name=MNX l=2u w=4u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1510 0 1 {name=l179 lab=nx}
 C {lab_pin.sym} -20 1540 0 0 {name=l180 lab=nbf}
 C {lab_pin.sym} 20 1570 0 1 {name=l181 lab=VSS}
 C {lab_pin.sym} 20 1540 0 1 {name=l182 lab=VSS}
-T {18 uA, sets the pull-down range of nxg with RXG} 40 1580 0 0 0.2 0.2 {}
+T {30 uA: the follower's gm sets the buffer's crossover (7 to 9 MHz) and the most VG can sink} 40 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1540 0 0 {name=MCG l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1510 0 1 {name=l183 lab=nxg}
 C {lab_pin.sym} 300 1540 0 0 {name=l184 lab=nvb}
@@ -303,12 +303,12 @@ C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=RXG w=0.5u l=120u model=rppd body=VSS 
 C {lab_pin.sym} 640 1510 0 1 {name=l187 lab=VDD}
 C {lab_pin.sym} 640 1570 0 1 {name=l188 lab=nxg}
 T {low gain at nxg keeps its pole above crossover} 680 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1540 0 0 {name=MPO l=0.13u w=60u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1540 0 0 {name=MPO l=0.13u w=30u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1510 0 1 {name=l189 lab=VDD}
 C {lab_pin.sym} 940 1540 0 0 {name=l190 lab=OGATE}
 C {lab_pin.sym} 980 1570 0 1 {name=l191 lab=VG}
 C {lab_pin.sym} 980 1540 0 1 {name=l192 lab=VDD}
-T {sources milliamps into VG} 1000 1580 0 0 0.2 0.2 {}
+T {still sources milliamps into VG; half the first width keeps the nxg pole clear of the faster loop} 1000 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=MNBL l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1510 0 1 {name=l193 lab=VG}
 C {lab_pin.sym} 1260 1540 0 0 {name=l194 lab=nbf}
@@ -335,7 +335,7 @@ T {keeps supply ripple off the folding gate} 40 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1760 0 0 {name=CVG model=cap_cmim w=230u l=230u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 1 {name=l209 lab=VG}
 C {lab_pin.sym} 320 1790 0 1 {name=l210 lab=VSS}
-T {80 pF keeps the droop near 90 mV for 14 pC} 360 1800 0 0 0.2 0.2 {}
+T {80 pF with the ladder gates holds a full-scale step's droop to 35 to 60 mV} 360 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1760 0 0 {name=MNO l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1730 0 1 {name=l211 lab=OUTBUS}
 C {lab_pin.sym} 620 1760 0 0 {name=l212 lab=nbf}
@@ -384,3 +384,62 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CVIN model=cap_cmim w=60e-6 l=60e
 C {lab_pin.sym} 1500 1970 0 1 {name=l303 lab=vin}
 C {lab_pin.sym} 1500 2030 0 1 {name=l304 lab=VSS}
 T {5 pF holds the follower gate against VSS, so less supply ripple reaches VG} 1540 1990 0 0 0.2 0.2 {}
+T {the core's PTAT current: Vbe1/RA is copied in RE and taken from two core units, so RREF carries 2 I_core - 1.5 Vbe1/RA and the ladder drop rises from about 72 mV at -20 C to 92 mV at 95 C} 0 2180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=MNE1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2230 0 1 {name=l401 lab=oe1}
+C {lab_pin.sym} -20 2260 0 0 {name=l402 lab=na}
+C {lab_pin.sym} 20 2290 0 1 {name=l403 lab=te}
+C {lab_pin.sym} 20 2260 0 1 {name=l404 lab=VSS}
+T {long pair, low gm: with CE the loop crosses below 1 MHz} 40 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2260 0 0 {name=MNE2 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2230 0 1 {name=l405 lab=oe2}
+C {lab_pin.sym} 300 2260 0 0 {name=l406 lab=ne}
+C {lab_pin.sym} 340 2290 0 1 {name=l407 lab=te}
+C {lab_pin.sym} 340 2260 0 1 {name=l408 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2260 0 0 {name=MPE1 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 2230 0 1 {name=l409 lab=VDD}
+C {lab_pin.sym} 620 2260 0 0 {name=l410 lab=oe2}
+C {lab_pin.sym} 660 2290 0 1 {name=l411 lab=oe1}
+C {lab_pin.sym} 660 2260 0 1 {name=l412 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2260 0 0 {name=MPE2 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 2230 0 1 {name=l413 lab=VDD}
+C {lab_pin.sym} 940 2260 0 0 {name=l414 lab=oe2}
+C {lab_pin.sym} 980 2290 0 1 {name=l415 lab=oe2}
+C {lab_pin.sym} 980 2260 0 1 {name=l416 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2260 0 0 {name=MNET l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2230 0 1 {name=l417 lab=te}
+C {lab_pin.sym} 1260 2260 0 0 {name=l418 lab=nbf}
+C {lab_pin.sym} 1300 2290 0 1 {name=l419 lab=VSS}
+C {lab_pin.sym} 1300 2260 0 1 {name=l420 lab=VSS}
+T {2 uA tail} 1320 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2260 0 0 {name=MPE l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2230 0 1 {name=l421 lab=VDD}
+C {lab_pin.sym} 1580 2260 0 0 {name=l422 lab=oe1}
+C {lab_pin.sym} 1620 2290 0 1 {name=l423 lab=ne}
+C {lab_pin.sym} 1620 2260 0 1 {name=l424 lab=VDD}
+T {forces ne to V(na)} 1640 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1920 2260 0 0 {name=RE w=0.5u l=1176u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 2230 0 1 {name=l425 lab=ne}
+C {lab_pin.sym} 1920 2290 0 1 {name=l426 lab=VSS}
+T {equal to RA, so MPE carries Vbe1/RA} 1960 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2240 2260 0 0 {name=CE model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+C {lab_pin.sym} 2240 2230 0 1 {name=l427 lab=VDD}
+C {lab_pin.sym} 2240 2290 0 1 {name=l428 lab=oe1}
+T {dominant pole, 71 to 80 degrees of margin over the corners} 2280 2300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2480 0 0 {name=MPEC l=4u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 2450 0 1 {name=l429 lab=VDD}
+C {lab_pin.sym} -20 2480 0 0 {name=l430 lab=oe1}
+C {lab_pin.sym} 20 2510 0 1 {name=l431 lab=nsk}
+C {lab_pin.sym} 20 2480 0 1 {name=l432 lab=VDD}
+T {1.5 Vbe1/RA} 40 2520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2480 0 0 {name=MNSK l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2450 0 1 {name=l433 lab=nsk}
+C {lab_pin.sym} 300 2480 0 0 {name=l434 lab=nsk}
+C {lab_pin.sym} 340 2510 0 1 {name=l435 lab=VSS}
+C {lab_pin.sym} 340 2480 0 1 {name=l436 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2480 0 0 {name=MNSB l=4u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 2450 0 1 {name=l437 lab=nd2}
+C {lab_pin.sym} 620 2480 0 0 {name=l438 lab=nsk}
+C {lab_pin.sym} 660 2510 0 1 {name=l439 lab=VSS}
+C {lab_pin.sym} 660 2480 0 1 {name=l440 lab=VSS}
+T {takes it from the reference branch; saturated at 0.18 V} 680 2520 0 0 0.2 0.2 {}
