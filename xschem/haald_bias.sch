@@ -384,7 +384,7 @@ C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CVIN model=cap_cmim w=60e-6 l=60e
 C {lab_pin.sym} 1500 1970 0 1 {name=l303 lab=vin}
 C {lab_pin.sym} 1500 2030 0 1 {name=l304 lab=VSS}
 T {5 pF holds the follower gate against VSS, so less supply ripple reaches VG} 1540 1990 0 0 0.2 0.2 {}
-T {the core's PTAT current: Vbe1/RA is copied in RE and taken from two core units, so RREF carries 2 I_core - 1.5 Vbe1/RA and the ladder drop rises from about 72 mV at -20 C to 92 mV at 95 C} 0 2180 0 0 0.25 0.25 {}
+T {PTAT share of the reference: MPE copies Vbe1/RA into RE, and 1.5 times that is taken from two core units, so RREF carries mostly the core's PTAT current and V_L rises with temperature} 0 2180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2260 0 0 {name=MNE1 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2230 0 1 {name=l401 lab=oe1}
 C {lab_pin.sym} -20 2260 0 0 {name=l402 lab=na}
@@ -443,3 +443,10 @@ C {lab_pin.sym} 620 2480 0 0 {name=l438 lab=nsk}
 C {lab_pin.sym} 660 2510 0 1 {name=l439 lab=VSS}
 C {lab_pin.sym} 660 2480 0 1 {name=l440 lab=VSS}
 T {takes it from the reference branch; saturated at 0.18 V} 680 2520 0 0 0.2 0.2 {}
+T {class-AB sink: when VG rises faster than the follower's 30 uA can pull it down, the cascode MCG cuts off and nx rises, so a short NMOS at nx takes the excess} 0 2620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MNAB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l505 lab=VG}
+C {lab_pin.sym} -20 2700 0 0 {name=l506 lab=nx}
+C {lab_pin.sym} 20 2730 0 1 {name=l507 lab=VSS}
+C {lab_pin.sym} 20 2700 0 1 {name=l508 lab=VSS}
+T {minimum L for the highest threshold: under 5 uA at nx's resting 0.18 to 0.22 V, 100 to 400 uA at 0.6 V} 40 2740 0 0 0.2 0.2 {}
