@@ -443,10 +443,28 @@ C {lab_pin.sym} 620 2480 0 0 {name=l438 lab=nsk}
 C {lab_pin.sym} 660 2510 0 1 {name=l439 lab=VSS}
 C {lab_pin.sym} 660 2480 0 1 {name=l440 lab=VSS}
 T {takes it from the reference branch; saturated at 0.18 V} 680 2520 0 0 0.2 0.2 {}
-T {class-AB sink: when VG rises faster than the follower's 30 uA can pull it down, the cascode MCG cuts off and nx rises, so a short NMOS at nx takes the excess} 0 2620 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MNAB l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 2670 0 1 {name=l505 lab=VG}
-C {lab_pin.sym} -20 2700 0 0 {name=l506 lab=nx}
-C {lab_pin.sym} 20 2730 0 1 {name=l507 lab=VSS}
-C {lab_pin.sym} 20 2700 0 1 {name=l508 lab=VSS}
-T {minimum L for the highest threshold: under 5 uA at nx's resting 0.18 to 0.22 V, 100 to 400 uA at 0.6 V} 40 2740 0 0 0.2 0.2 {}
+T {class-AB sink: once VG must come down faster than the follower's 30 uA allows, OGATE rises toward VDD and turns MPO off; a small follower copies that rise onto the gate of an NMOS at VG through CAB, so OGATE itself carries almost no extra load} 0 2620 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MSF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2670 0 1 {name=l501 lab=VDD}
+C {lab_pin.sym} -20 2700 0 0 {name=l502 lab=OGATE}
+C {lab_pin.sym} 20 2730 0 1 {name=l503 lab=nsf}
+C {lab_pin.sym} 20 2700 0 1 {name=l504 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2700 0 0 {name=MNSF l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 2670 0 1 {name=l505 lab=nsf}
+C {lab_pin.sym} 300 2700 0 0 {name=l506 lab=nbf}
+C {lab_pin.sym} 340 2730 0 1 {name=l507 lab=VSS}
+C {lab_pin.sym} 340 2700 0 1 {name=l508 lab=VSS}
+T {2 uA} 360 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 2700 0 0 {name=CAB model=cap_cmim w=14e-6 l=14e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 640 2670 0 1 {name=l509 lab=nsf}
+C {lab_pin.sym} 640 2730 0 1 {name=l510 lab=nab}
+C {sg13g2_pr/rppd.sym} 960 2700 0 0 {name=RAB w=0.5u l=1920u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 960 2670 0 1 {name=l511 lab=nbf}
+C {lab_pin.sym} 960 2730 0 1 {name=l512 lab=nab}
+T {1 Mohm holds the sink gate at the 1 uA bias, corner near 500 kHz} 1000 2740 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2700 0 0 {name=MNAB l=0.5u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 2670 0 1 {name=l513 lab=VG}
+C {lab_pin.sym} 1260 2700 0 0 {name=l514 lab=nab}
+C {lab_pin.sym} 1300 2730 0 1 {name=l515 lab=VSS}
+C {lab_pin.sym} 1300 2700 0 1 {name=l516 lab=VSS}
+T {4 to 10 uA at rest, over 100 uA for 0.2 V more on its gate} 1320 2740 0 0 0.2 0.2 {}
