@@ -1,4 +1,4 @@
-haald_bias VG recovery after full-scale steps of the real switch drivers and ladder
+haald_bias VG recovery after full-scale steps of the real switch drivers and ladder, with a bus dip
 .option method=gear reltol=1e-4
 
 vsup vsup 0 {vdd}
@@ -9,7 +9,7 @@ vibo ibo 0 0.7
 vibd ibd 0 0.7
 vibm ibm 0 0.7
 
-* ladder with its drivers on VG, buses held at 0.2 V, N1 fed 512 uA
+* ladder with its drivers on VG, N1 fed 512 uA
 xladder vg 0 n1 outbus dumpbus go0 go1 go2 go3 go4 go5 go6 go7 gd0 gd1 gd2 gd3 gd4 gd5 gd6 gd7 haald_ladder
 xdrv0 vg 0 d go0 gd0 haald_swdrv
 xdrv1 vg 0 d go1 gd1 haald_swdrv
@@ -19,9 +19,14 @@ xdrv4 vg 0 d go4 gd4 haald_swdrv
 xdrv5 vg 0 d go5 gd5 haald_swdrv
 xdrv6 vg 0 d go6 gd6 haald_swdrv
 xdrv7 vg 0 d go7 gd7 haald_swdrv
-vout outbus 0 0.2
-vdump dumpbus 0 0.2
 in1 n1 0 512u
+
+* both buses dip 16 mV for 50 ns after each step, N1 with them: 0.8 mV us, the dip area the
+* bus loops are held to
+vout outbus 0 pwl(0 0.2 1.005u 0.2 1.015u 0.184 1.055u 0.184 1.065u 0.2 3.005u 0.2 3.015u 0.184
++ 3.055u 0.184 3.065u 0.2)
+vdump dumpbus 0 pwl(0 0.2 1.005u 0.2 1.015u 0.184 1.055u 0.184 1.065u 0.2 3.005u 0.2 3.015u 0.184
++ 3.055u 0.184 3.065u 0.2)
 
 * code 0 to 255 at 1 us and back at 3 us, 100 ps edges through 200 ohm
 vcode code 0 pwl(0 0 1u 0 1.0001u {vdd} 3u {vdd} 3.0001u 0)
