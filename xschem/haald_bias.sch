@@ -292,7 +292,7 @@ C {lab_pin.sym} 20 1510 0 1 {name=l179 lab=nx}
 C {lab_pin.sym} -20 1540 0 0 {name=l180 lab=nbf}
 C {lab_pin.sym} 20 1570 0 1 {name=l181 lab=VSS}
 C {lab_pin.sym} 20 1540 0 1 {name=l182 lab=VSS}
-T {30 uA: the follower's gm sets the buffer's crossover (7 to 9 MHz) and the most VG can sink} 40 1580 0 0 0.2 0.2 {}
+T {30 uA: the follower's gm sets the buffer's crossover, 6 to 9 MHz} 40 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1540 0 0 {name=MCG l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1510 0 1 {name=l183 lab=nxg}
 C {lab_pin.sym} 300 1540 0 0 {name=l184 lab=nvb}
@@ -335,7 +335,7 @@ T {keeps supply ripple off the folding gate} 40 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 320 1760 0 0 {name=CVG model=cap_cmim w=230u l=230u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 1 {name=l209 lab=VG}
 C {lab_pin.sym} 320 1790 0 1 {name=l210 lab=VSS}
-T {80 pF with the ladder gates holds a full-scale step's droop to 35 to 60 mV} 360 1800 0 0 0.2 0.2 {}
+T {80 pF with the ladder gates holds a full-scale step's droop to 30 to 65 mV} 360 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 1760 0 0 {name=MNO l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 1730 0 1 {name=l211 lab=OUTBUS}
 C {lab_pin.sym} 620 1760 0 0 {name=l212 lab=nbf}
