@@ -309,12 +309,12 @@ C {lab_pin.sym} 940 1540 0 0 {name=l190 lab=OGATE}
 C {lab_pin.sym} 980 1570 0 1 {name=l191 lab=VG}
 C {lab_pin.sym} 980 1540 0 1 {name=l192 lab=VDD}
 T {still sources milliamps into VG; half the first width keeps the nxg pole clear of the faster loop} 1000 1580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=MNBL l=2u w=4u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=MNBL l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1510 0 1 {name=l193 lab=VG}
 C {lab_pin.sym} 1260 1540 0 0 {name=l194 lab=nbf}
 C {lab_pin.sym} 1300 1570 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 1300 1540 0 1 {name=l196 lab=VSS}
-T {32 uA of bleed raises the output stage's gm, so the buffer crosses near 9 MHz} 1320 1580 0 0 0.2 0.2 {}
+T {bleed raises the output stage transconductance} 1320 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1540 0 0 {name=MP9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1510 0 1 {name=l197 lab=VDD}
 C {lab_pin.sym} 1580 1540 0 0 {name=l198 lab=pg}
@@ -332,7 +332,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 1760 0 0 {name=CVB model=cap_cmim w=60u l=60u m=1 s
 C {lab_pin.sym} 0 1730 0 1 {name=l207 lab=nvb}
 C {lab_pin.sym} 0 1790 0 1 {name=l208 lab=VSS}
 T {keeps supply ripple off the folding gate} 40 1800 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1760 0 0 {name=CVG model=cap_cmim w=325u l=325u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 320 1760 0 0 {name=CVG model=cap_cmim w=230u l=230u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1730 0 1 {name=l209 lab=VG}
 C {lab_pin.sym} 320 1790 0 1 {name=l210 lab=VSS}
 T {80 pF with the ladder gates holds a full-scale step's droop to 30 to 65 mV} 360 1800 0 0 0.2 0.2 {}
