@@ -16,7 +16,7 @@ C {lab_pin.sym} -380 270 0 1 {name=l1 lab=IREF}
 C {lab_pin.sym} -420 300 0 0 {name=l2 lab=gin}
 C {lab_pin.sym} -380 330 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} -380 300 0 1 {name=l4 lab=VSS}
-T {W/L = 200 (20 fingers of 10/1 um) puts 64 uA in weak inversion, so every unit is near saturation at V(N1): gds/Id 1.2 to 1.7 /V at 0.12 V, where a 40/2 um unit gives 1.9 to 4.2 /V, and little gate-drain charge} -420 360 0 0 0.2 0.2 {}
+T {W/L = 200 (20 fingers of 10/1 um) puts 64 uA in weak inversion, so every unit is near saturation at V(N1): gds/Id of 1.6 to 2.2 /V at 0.12 V and 2.0 to 3.2 /V at 0.10 V, where the 40/2 um unit gave 2.4 to 4.5 /V, and little gate-drain charge} -420 360 0 0 0.2 0.2 {}
 T {L = 1 um: a longer unit gains little at this Vds, where the exponential term sets gds} -420 380 0 0 0.2 0.2 {}
 T {eight output units, each equal to the input unit} -200 220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -180 300 0 0 {name=MOUT1 l=1u w=200u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
