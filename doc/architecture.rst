@@ -20,12 +20,13 @@ Cells
    * - Cell
      - Contents
    * - haald_mirror
-     - Input unit and eight equal output units (W = 40 um, L = 2 um each). A PMOS-input
-       servo drives the input unit's gate so that its drain, the IREF pin, sits at
-       V(N1); input and outputs then share Vgs and Vds in any region. The output gates
-       see the servo through an 80 kohm rppd and 10 pF cap_cmim. N1 reaches the servo
-       through a 2 us rppd/cap_cmim filter so that a code step's dip on N1 does not move
-       the mirror gate. 10 uA from VDD.
+     - Input unit and eight equal output units, each 20 fingers of 10/1 um (W/L = 200),
+       which puts 64 uA in weak inversion so that every unit is near saturation at
+       V(N1). A PMOS-input servo drives the input unit's gate so that its drain, the IREF
+       pin, sits at V(N1); input and outputs then share Vgs and Vds. The output gates see
+       the servo through 40 kohm and 38 pF (a pole near 90 kHz), and N1 reaches the servo
+       through an 8 us rppd/cap_cmim filter, so a code step's dip on N1 barely moves the
+       mirror gate. 10 uA from VDD.
    * - haald_ladder
      - 7 series, 8 leg, 16 switch and 2 termination units, each its own instance. The
        schematic is written by xschem/gen_ladder.py.
@@ -37,18 +38,20 @@ Cells
        gate leaves VG - 0.1 V 3.2 ns after the on-going gate reaches it, and N1 dips
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
-     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail) and a
-       common-source NMOS output stage that drives the gate of an NMOS output cascode.
-       The inverting input is a pin of its own (SENSE), joined to the bus in haald_core.
-       See "Regulated cascode" below.
+     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail), followed by
+       a PMOS common-source stage that drives the gate of an NMOS output cascode, with an
+       NMOS pull-down whose gate is coupled to the first stage's output (class AB above
+       about 0.2 MHz). The inverting input is a pin of its own (SENSE), joined to the bus
+       in haald_core. See "Regulated cascode" below.
    * - haald_bias
      - Self-biased bandgap current from diode-connected pnpMPA transistors with start-up;
        VBUSREF is that current in an rppd, filtered to an 8 kHz pole, with an NMOS
        fast-charge switch across the filter resistor released by a timer. VG comes from
-       a 1/16 replica unit servoed to an rppd, through a flipped-follower buffer with
-       80 pF of cap_cmim, which returns the switch drivers' gate charge (see "VG and the
+       a 1/16 replica unit servoed to a drop that rises with temperature, through a
+       flipped-follower buffer with 80 pF of cap_cmim and a class-AB sink, which returns
+       the switch drivers' gate charge (see "VG and the
        switch drivers" below). Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
-       sinks of 10, 10 and 5 uA, and a 1 kohm rppd bridge from OUTBUS to DUMPBUS.
+       sinks of 10, 10 and 5 uA, and a 10 kohm rppd bridge from OUTBUS to DUMPBUS.
    * - haald_ioutb
      - PMOS from VDD to IOUTB, gate on VSS, for an IOUTB pin left open.
    * - haald_ctrl
@@ -72,13 +75,16 @@ Regulated cascode
 ~~~~~~~~~~~~~~~~~
 
 haald_regcas is a folded-cascode OTA (PMOS input pair at 0.2 V with its wells on the tail,
-NMOS folding sinks, NMOS cascodes, cascoded PMOS load) followed by a common-source NMOS
-output stage whose output is the output cascode's gate. A single folded-cascode stage
-cannot reach 80 dB here, because an lv NMOS gives a gm/gds of at most about 84 even at
-L = 8 um, and its output could not swing low enough. The output stage supplies both the
-gain and the range, and lets the folded cascode's output sit near mid-supply, where its
-folding sinks can run in strong inversion. The two stages are compensated so that the
-loop keeps its margin at every code. Both instances reference VBUSREF.
+NMOS folding sinks, NMOS cascodes, cascoded PMOS load) followed by an output stage whose
+output is the output cascode's gate. A single folded-cascode stage cannot reach 80 dB here,
+because an lv NMOS gives a gm/gds of at most about 84 even at L = 8 um, and its output could
+not swing low enough. The output stage supplies both the gain and the range, and lets the
+folded cascode's output sit near mid-supply, where its folding sinks can run in strong
+inversion. As built, the output stage is a PMOS common-source device (10/0.5 um) with an
+NMOS pull-down (100/2 um, 20 uA) whose gate is coupled to the first stage's output through
+1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz. The first
+stage runs a 74 uA tail and 54 uA folding sinks, and Miller compensation is 4.5 pF with
+5.2 kohm in series. Both instances reference VBUSREF.
 
 With a 48/0.5 um cascode from a 0.2 V bus, the gate must reach these voltages (kit model,
 single device, drain at 1.0 V):
@@ -118,11 +124,20 @@ the span.
    * - output slew into the gate
      - at least 20 V/us both ways, 50 V/us as the target
    * - supply current
-     - at most 100 uA
+     - at most 160 uA (the DAC's supply row holds the total)
    * - offset, sigma
      - at most 0.1 mV (0.05 mV as the target for the stretch row)
    * - phase margin of each bus loop
      - at least 45 degrees at every code, 60 degrees as the target
+
+As built, the gain is 83 to 88 dB at the gate voltages of codes 0 and 255 and the range
+keeps at least 97 mV inside its 80 dB edges at the four corners (regcas_dc block bench,
+schematic, before the first stage's currents were doubled). Two budgets are not met. The
+slew is 5 to 10 V/us in the settling bench, because a Miller stage slews at its first
+stage's current over the compensation capacitor, and 20 V/us would take about 180 uA per
+OTA. The offset is 212 uV sigma (40 seeds, regcas_offset block bench, before the currents
+were doubled), because a load mirror large enough for 100 uV costs the loop its margin.
+The design review records both.
 
 Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
 about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,
@@ -145,10 +160,14 @@ VG and the switch drivers
 The switch drivers stay on the VG net, so an on switch sees exactly VG and needs no offset
 budget. A driver rail of its own would add its buffer's offset to every switch (1 mV moves
 mid-scale DNL by about 0.08 LSB) and would still have to recover from the same charge in
-the same time. The drivers draw 4 to 9 pC from VG in a full-scale step, and the VG buffer's
-class-AB output must return it within 80 ns to 2.5 mV. The 33 unit gates (about 76 pF)
-also couple VG to the channel, so the first cut's bus and N1 excursions (up to 90 mV) moved
-VG by up to 25 mV. The faster bus loops keep those excursions small.
+the same time. The drivers draw 4 to 9 pC from VG in a full-scale step, and the VG buffer
+must return it within 80 ns to 2.5 mV. The buffer's follower can pull VG down with only
+about 30 uA, so a class-AB sink is added: a small PMOS follower copies the rise of OGATE
+through 0.3 pF onto the gate of an NMOS sink at VG (2 x 4/0.5 um), which draws 4 to 10 uA at
+rest and over 100 uA while the buffer pulls VG down. The 33 unit gates (about 76 pF) also
+couple VG to the channel, so bus and N1 excursions move VG, and a stiffer VG turns that
+capacitance into load on the buses. A larger reservoir (160 pF) was tried and took the dump
+loop's margin at code 0 below 45 degrees, so VG keeps 80 pF.
 
 The first cut servoed the replica unit to a fixed V_L of about 75 mV set by an rppd. At
 ss_hot that needs VG of about 0.97 V, above the 0.90 V ceiling, so VG clamped there (and

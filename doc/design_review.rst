@@ -270,3 +270,96 @@ fixed as below.
      - V_L rises with temperature (about 70 mV at -20 C to 90 mV at 95 C) from a PTAT
        target set by a ratio of resistors.
      - linearity prints VG and V_L at codes 0 and 255; ripple at ss_hot.
+
+Review of the built blocks
+--------------------------
+
+The plan as built (the folded-cascode regulated cascode with its PMOS output stage and
+AC-coupled pull-down, the VG buffer's class-AB sink and the weak-inversion mirror) was read
+by a reviewer with only the specification and the plan. The reviewer ran single kit
+devices and behavioural OTA models in ngspice, and no folded-cascode OTA, mismatch run or
+extracted netlist. Figures marked "estimate" below are hand calculations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - Step from 255 to 0 at tt, ss_hot and ff_hot. At code 0 the cascode carries 1 uA
+       (about 30 uS) against the 1 kohm bridge, so the gate-to-bus gain is about 0.03 and
+       each mV of bus difference is 1 uA of output. A behavioural OTA of 10 MHz settled
+       this step in 433 to 585 ns.
+     - blocking (settling)
+     - Bridge raised to 10 kohm. The step now settles in 41 ns at tt and 62 ns at
+       ss_hot, with 68.6 degrees on the output loop at tt.
+     - settling at every corner, which judges each step on its own.
+   * - R16
+     - 20 V/us cannot be had within 100 uA per OTA (estimate: a Miller stage slews at
+       the first stage's current over Cc, about 10 V/us at most here), and the plan's
+       reason for 20 V/us (slew against crossover in one stage) holds for a Miller
+       two-stage too. A behavioural model showed N1's dip set by the linear tail more
+       than by slew.
+     - major
+     - First-stage currents doubled (74 uA tail) with 4.5 pF, budget raised to 160 uA
+       per OTA inside the DAC's supply row. Slew 5 to 10 V/us as built, recorded as not
+       met.
+     - settling and supply rows.
+   * - R17
+     - 0.1 mV of offset per OTA needs about 3,900 um2 of folding sink each with a
+       weak-inversion pair (estimate), and the pair's gate loads the bus. At 0.2 mV per
+       OTA the OTAs alone give about 0.31 LSB sigma of DNL at code 128.
+     - major (monotonic)
+     - Weak-inversion pair kept. As built 212 uV sigma (40-seed block run), not met.
+     - monotonic and inl_mismatch over 30 seeds, which print the bus difference at
+       codes 0 and 255.
+   * - R18
+     - The output stage alone gives 17 to 24 dB (simulated single stage), so the folded
+       cascode must supply about 60 dB at ff_hot.
+     - major
+     - None needed as built: the whole OTA gives 83 to 88 dB at codes 0 and 255 at the
+       four corners.
+     - regcas_dc block bench at every corner and crossing.
+   * - R19
+     - Eight mirror units give 0.62 to 1.29 mS at V(N1) = 0.10 V (simulated), against
+       the plan's 0.4 mS allocation. In weak inversion at 95 C, 0.10 V is only 3.2 Vt,
+       whatever the W/L.
+     - major (ripple)
+     - The allocation is dropped and the ripple row is judged directly. It is met at
+       every corner (0.39 to 0.73 uA at 1 MHz).
+     - ripple at every corner.
+   * - R20
+     - After a 20 us rail of the first stage's output the AC-coupled pull-down starts
+       165 mV below its bias and takes about 0.9 us to recover (simulated open loop). A
+       normal step's slew lasts under 5 % of that time constant.
+     - minor
+     - None. Start-up (3.9 to 7.4 us) and steps after a 10 us hold are judged as built.
+     - startup and settling. A step right after a forced rail is not simulated.
+   * - R21
+     - The coupling capacitor carries VDD into the cascode gate (0.22 to 0.35 mS at
+       1 MHz, simulated with the first stage's output on VDD).
+     - minor (ripple)
+     - None beyond the ripple row, which is met.
+     - ripple, 1 MHz and the 10 MHz stretch row.
+   * - R22
+     - The VG sink's rest current is not defined by a fixed gate voltage (Vgs for 4 uA
+       spans 0.14 to 0.33 V over corners), and its rest gm moves the buffer's loop gain.
+     - minor
+     - The sink's gate is biased from the buffer's own bias node through 1 Mohm, a
+       mirror reference, and draws 4 to 10 uA at rest.
+     - stability_vg_buffer at every corner (79 to 89 degrees).
+   * - R23
+     - At code 255 with the bench's diode load at 1.08 V, IOUT sits at 0.41 to 0.43 V,
+       and the cascode gate needs 0.72 to 0.74 V.
+     - minor
+     - None. The compliance row judges the output from 0.5 to 1.0 V.
+     - compliance and the regulated cascode's range at ss_cold.
+   * - R24
+     - haald_ioutb conducts whenever IOUTB is tied to a rail other than VDD.
+     - minor
+     - The datasheet states that IOUTB is tied to VDD or left open.
+     - open_dump at codes 1, 128 and 255. Code 0 at ss_cold is not simulated.

@@ -62,11 +62,116 @@ the unit gates. 5 pF of cap_cmim from that node to VSS brought the figure to 0.9
 ss_hot and 0.94 uA at ff_hot (ripple bench). The VG servo's margin fell from 86 to 79
 degrees at ss_cold, and start-up at ss_hot went from 18.7 to 18.1 us.
 
+Two-stage Miller OTA in the regulated cascode
+---------------------------------------------
+The first regulated cascode was a two-stage Miller OTA with a simple input pair. It slewed
+at about 3 V/us, lost about 20 dB of gain at ff_hot, and could not pull the output
+cascode's gate below about 0.24 V, where the cascode needs 0.23 V at code 0. At ff_hot the
+code-0 current was 4.94 uA, the 0 to 1 step was -0.24 LSB, DNL 1.82 LSB and INL 2.43 LSB
+(linearity bench, schematic). The OTA is now a folded cascode with a PMOS common-source
+output stage and a class-AB pull-down. DNL at ff_hot is 0.149 LSB, INL 0.108 LSB and the
+code-0 current 1.23 uA (linearity at ff_hot, signoff sim, schematic, before the currents
+below were doubled).
+
+Cascoded load of the folded cascode in triode
+---------------------------------------------
+Load mirrors of 4/10 and 10/10 um ran at 0.45 V of overdrive, which pushed the load
+cascodes into triode and left 11 mV of bus error in the block bench. The load is now a
+wider, lower-overdrive mirror (16/2 um, later 32/2 um).
+
+Slew boost by a cross-coupled pair
+----------------------------------
+A cross-coupled pair on the folding nodes raised the rise rate to 27 V/us in the step
+bench, but its gm acts as a negative resistance. The DC gain jumped to about 118 dB, the
+output-range measurement broke and the offset rose to 277 uV (40 seeds). It was removed.
+
+Voltage injection read the bus loop high
+----------------------------------------
+The regulated cascode's first block loop bench opened the loop by voltage injection at
+SENSE. The input pair's 13 pF gate loads the bus, and the bench read about 35 degrees more
+than double injection at code 255. tb/blocks/regcas_loop.spice now uses double injection.
+
+Output loop crept after a step to code 0
+----------------------------------------
+At code 0 the output cascode carries 1 uA, about 30 uS of gm, against the 1 kohm bridge to
+DUMPBUS. The path from the cascode gate to OUTBUS then gains only about 0.03, and every mV
+of bus difference is 1 uA of output current. After a 255 to 0 step the output took 392 ns
+at tt and 639 ns at ss_hot to come within 0.5 LSB (settling bench, schematic). The bridge
+is now 10 kohm, which keeps the code-0 margin (68.6 degrees at tt, loop bench) and brings
+that step to 41 ns at tt and 62 ns at ss_hot (settling bench, schematic, with the currents
+below doubled).
+
+Second output stage doubled
+---------------------------
+With the first stage's currents doubled, the output stage was doubled too (MO 20/0.5 um,
+MN2 200/2 um at 40 uA, 2 pF coupling) to move its pole up. Settling gained little (183 ns
+at tt, 246 ns at ss_hot) and the loop bench at tt fell to 33.7 degrees on the output loop
+and 30.5 degrees on the dump loop, so the change was reverted.
+
+Mirror units below saturation
+-----------------------------
+The first mirror's 40/2 um units ran below saturation at V(N1) (gds/Id 2.4 to 4.5 /V), and
+a step's dip on N1 reached the mirror gate through the servo's 2 us filter. At ss_hot and
+ff_hot the output stayed 1.3 to 2 uA high for about 5 us after a full-scale step, and the
+mirror's ratio error was 0.72 % at ff_hot. The units are now 20 fingers of 10/1 um in weak
+inversion, and N1 reaches the servo through an 8 us filter. The ratio error is 0.018 to
+0.181 % over the corners and the output is within 0.22 to 0.45 uA 1 us after a step
+(linearity and settling benches, schematic).
+
+VG clamped at the hot corners
+-----------------------------
+The VG servo held the replica at a fixed V_L of about 75 mV. At ss_hot that needs VG of
+about 0.97 V, above the buffer's 0.90 V ceiling, so VG clamped at 0.867 V at ss_hot and
+ff_hot and followed the supply. The target now rises with temperature, from a resistor
+ratio on the bias core's PTAT current (72 mV at ss_cold, 92 mV at ss_hot), and VG sits
+between 0.739 and 0.847 V (linearity bench, schematic).
+
+VG recovery after a full-scale step
+-----------------------------------
+The switch drivers take 4 to 9 pC from VG in a full-scale step, and the VG buffer's
+follower could pull VG down with only about 30 uA. Three changes were tried (VG block
+bench, tb/blocks/bias_step.spice, with both buses dipped 16 mV for 50 ns):
+
+#. A sink gated from the follower's drain node. Recovery at tt stayed 139 to 171 ns,
+   because the follower's cascode never cuts off and that node rose only 46 mV.
+#. A sink coupled straight from OGATE through 0.4 pF. OGATE carries only about 100 fF, so
+   the load slowed the buffer and the block recovery at tt went from 12 to 51 ns with
+   ideal buses.
+#. A 160 pF reservoir with a 32 uA bleed. Block recovery became 17 to 67 ns, but the dump
+   loop's code-0 margin at tt fell to 44.0 degrees, so it was reverted.
+
+The built sink copies OGATE through a small follower and 0.3 pF onto a 2 x 4/0.5 um NMOS at
+VG. In the block bench VG is back within 2.5 mV in 75 to 78 ns at every corner. In the whole
+DAC the recovery follows the buses, because the ladder's 76 pF of gate capacitance couples
+VG to the channel (see settling below).
+
+Regulated cascode offset
+------------------------
+The offset budget of 0.1 mV sigma per OTA was not met. A 40-seed run of the block
+(tb/blocks/regcas_offset.spice, before the currents were doubled) gave 212 uV, and a
+Pelgrom estimate from the kit's constants 187 uV, most of it from the PMOS load mirror.
+Load mirrors large enough for 100 uV (30/7.5 um) put a pole near 2.5 MHz and cost the loop
+its margin (39 to 47 degrees), so speed and margin were kept. The monotonic row, judged on
+30 seeds, decides whether the offset is small enough.
+
 Full-scale settling misses 200 ns
 ---------------------------------
-Still open. In a 0 to 255 step the output cascode's gate must rise about 0.3 V, and the
-regulated cascode's two-stage OTA slews at about 3 V/us, limited by its tail current into
-the Miller capacitor. OUTBUS dips to 0.11 V for about 120 ns, N1 follows, and the output
-stays out of the 0.5 LSB band for 214 to 425 ns at tt. A quasi-floating gate on the second
-stage's pull-up raised the loop margins but did not shorten settling, because the first
-stage's slew limit remains. The row is on the pending list.
+The settling row is still missed. Attempts, each on the schematic with the settling
+bench:
+
+#. First cut, two-stage Miller OTA: 214 to 425 ns at tt, up to 4.36 us at ff_hot.
+#. Quasi-floating gate on the second stage's pull-up: loop margins rose, settling did not
+   change, because the first stage's slew limit remained.
+#. Folded-cascode OTA with a class-AB output stage, new mirror and VG sink: 273 to 390 ns
+   at tt. The step to code 0 crept (see above).
+#. 10 kohm bus bridge: steps to code 0 in 61 to 115 ns, steps to code 255 in 201 ns
+   (ff_hot) to 346 ns (ss_hot).
+#. First-stage currents doubled with 4.5 pF of Miller capacitance: steps to code 255 in
+   183 ns at tt and 275 ns at ss_hot.
+
+In the step to code 255 the tail is set by DUMPBUS. The dump cascode falls
+from 575 to 66 uA, DUMPBUS jumps about 50 mV, and its loop then settles with a time
+constant of about 50 ns. The output error tracks the bus difference at about 1.4 uA per
+mV, so the output is within 0.5 LSB only when DUMPBUS is back within about 0.7 mV. A
+faster dump loop needs more crossover than the present margin at code 0 allows. The best
+figures are in the README's results table.

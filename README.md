@@ -16,7 +16,7 @@ divides its current in two by symmetry rather than by the device model.
                                   |  GO/GD[7:0]        64 uA keep-alive   [haald_ioutb] PMOS from VDD
  D[7:0],CLK,RST_N -->[haald_ctrl]-->[haald_swdrv] x8  (rail = VG)
                         [haald_bias] --> VG (replica servo, class-AB buffer), VBUSREF 0.2 V (filtered),
-                                         keep-alive sinks, 1 kohm bus bridge, OTA biases, start-up
+                                         keep-alive sinks, 10 kohm bus bridge, OTA biases, start-up
 ```
 
 ## Results
