@@ -3,12 +3,13 @@
 CELLS := haald_mirror haald_ladder haald_swdrv haald_regcas haald_bias haald_ioutb
 CORNERS := tt ss_cold ss_hot ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists ctrl models test typical offset blocks plots clean
+.PHONY: all netlists layout ctrl models test typical offset wires blocks plots clean
 
-all: netlists ctrl models tb/codes_gray.spice
+all: netlists layout ctrl models tb/codes_gray.spice
 
 # leaf cells
 xschem/haald_ladder.sch: xschem/gen_ladder.py
@@ -20,6 +21,14 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 netlists: $(CELLS:%=build/xschem/%.spice)
+
+# drawn ladder; the script prints its route resistances and stops on one over budget
+build/layout/haald_ladder.gds: layout/haald_ladder.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/haald_ladder.tcl < /dev/null
+	@test -s $@
+
+layout: build/layout/haald_ladder.gds
 
 # register
 build/ctrl/haald_ctrl.v: rtl/haald_ctrl.sv rtl/synth.tcl
@@ -59,6 +68,16 @@ typical: all
 # DNL and INL at tt with the dump loop's reference offset by -0.5, 0 and +0.5 mV
 offset: all
 	sh tb/run_offset.sh tt
+
+# DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only
+WIRE_CORNERS ?= tt,ff_hot
+wires: all
+	signoff sim signoff/haald.toml linearity --corner $(WIRE_CORNERS) --samples 0 --out build/wires/c
+	signoff sim signoff/haald.toml linearity --corner $(WIRE_CORNERS) --samples 0 -D wires=rc --out build/wires/rc
+	@echo "corner    dnl_c  inl_c  dnl_rc  inl_rc  (LSB)"
+	@awk -F, 'FNR == 1 {file++; next} {value[file, $$1, $$2] = $$3; corner[$$2] = 1} \
+	  END {for (c in corner) printf "%-8s %6.3f %6.3f %7.3f %7.3f\n", c, value[1, "dnl", c], value[1, "inl", c], value[2, "dnl", c], value[2, "inl", c]}' \
+	  build/wires/c/spec/values.csv build/wires/rc/spec/values.csv
 
 clean:
 	rm -rf build

@@ -3,14 +3,8 @@
 
 import sys
 
-UNIT = "l=1.95u w=78u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X"
+UNIT = "l=1.95u w=78u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X"
 BITS = 8
-
-# estimated wire loads until the ladder is drawn
-WIRE_FF = {"OUTBUS": 150, "DUMPBUS": 150, "N1": 50, "VG": 200}
-NODE_FF = 30
-LEG_FF = 20
-GATE_FF = 30
 
 lines = []
 count = {"l": 0}
@@ -27,12 +21,6 @@ def unit(name, x, y, drain, gate, source):
     label(x - 20, y, gate)
     label(x + 20, y + 30, source, 1)
     label(x + 20, y, "VSS", 1)
-
-
-def wire_load(name, x, y, net, farads):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 {{name={name} model=cparasitic C={farads}f spiceprefix=X}}")
-    label(x, y - 30, net, 1)
-    label(x, y + 30, "VSS", 1)
 
 
 def text(x, y, words):
@@ -52,6 +40,7 @@ def main(path):
     text(-200, -260, "every unit W/L = 40 for about 146 ohm at V_L = 75 mV and 512 uA")
     text(-200, -230, "W L = 152 um2 keeps a unit's current sigma near 0.08 % at tt")
     text(-200, -200, "one gate VG and one bulk VSS, so each node halves its current by symmetry")
+    text(-200, -170, "eight fingers of 9.75 um each, as drawn in layout/haald_ladder.tcl")
 
     for step, bit in enumerate(range(BITS - 1, -1, -1)):
         x = step * 300
@@ -60,20 +49,11 @@ def main(path):
         unit(f"MSWD{bit}", x + 120, -150, "DUMPBUS", f"GD{bit}", f"leg{bit}")
         if bit > 0:
             unit(f"MSER{bit}", x + 150, 150, node(bit), "VG", node(bit - 1))
-        if bit < BITS - 1:
-            wire_load(f"CN{bit}", x + 60, 300, node(bit), NODE_FF)
-        wire_load(f"CL{bit}", x + 120, 300, f"leg{bit}", LEG_FF)
-        wire_load(f"CGO{bit}", x + 180, 300, f"GO{bit}", GATE_FF)
-        wire_load(f"CGD{bit}", x + 240, 300, f"GD{bit}", GATE_FF)
 
     x = BITS * 300
     text(x - 40, -260, "termination: two units to DUMPBUS, the upper one always on")
     unit("MTERM0", x, 0, "term", "VG", node(0))
     unit("MTERM1", x, -150, "DUMPBUS", "VG", "term")
-
-    for index, (net, farads) in enumerate(WIRE_FF.items()):
-        wire_load(f"CW{net}", -300 + index * 60, 450, net, farads)
-    text(-300, 520, "estimated wire loads until the ladder is drawn")
 
     head = ["v {xschem version=3.4.5 file_version=1.2}",
             "G {}", "K {}", "V {}", "S {}", "E {}",
