@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ctrl models test typical offset wires blocks plots clean
+.PHONY: all netlists layout ctrl models test typical offset wires blocks plots layout-image clean
 
 all: netlists layout ctrl models tb/codes_gray.spice
 
@@ -25,6 +25,7 @@ netlists: $(CELLS:%=build/xschem/%.spice)
 # drawn ladder; the script prints its route resistances and stops on one over budget
 build/layout/haald_ladder.gds: layout/haald_ladder.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/haald_ladder.tcl < /dev/null
 	@test -s $@
 
@@ -97,3 +98,9 @@ plots: all
 	sed 's/^\.endc/wrdata waves.txt i(vmeas)\n.endc/' tb/settling.spice > build/plots/settling_waves.spice
 	sh tb/run_deck.sh build/plots/settling_waves.spice tt build/plots/settling
 	python3 doc/plots.py build/plots/linearity/linearity_sweep.txt build/plots/settling/waves.txt doc
+
+# picture of the drawn ladder for the datasheet
+doc/ladder_layout.png: build/layout/haald_ladder.gds doc/ladder_layout.py
+	klayout -zz -r doc/ladder_layout.py -rd gds=build/layout/haald_ladder.gds -rd png=$@
+
+layout-image: doc/ladder_layout.png

@@ -1,7 +1,7 @@
-# haald_ladder for IHP SG13G2, run by magic -dnull from the repository root
+# run from the repository root by make layout
 drc off
 crashbackups stop
-set out [expr {[info exists env(HAALD_GDS)] ? $env(HAALD_GDS) : "build/layout/haald_ladder.gds"}]
+set out build/layout/haald_ladder.gds
 
 # kit sheet and via resistances (typical interconnect corner)
 set itf [open $env(PDK_ROOT)/ihp-sg13g2/libs.tech/parasitics/itf/sg13g2_typ.itf]
@@ -12,15 +12,15 @@ foreach line [split [read $itf] \n] {
 close $itf
 set plate_sheet [expr {1.0 / (1.0 / $sheet(Metal4) + 1.0 / $sheet(Metal5))}]
 
-# unit grid: units abut along a row and share guard rings; rows stand apart because the leg rows sit half a pitch over
-set px 19.66
-set py 11.62
-set shift [expr {$px / 2}]
+# unit grid: units abut along a row and share guard rings, while rows stand apart because the leg rows sit half a pitch over
+set pitch 19.66
+set row_pitch 11.62
+set shift [expr {$pitch / 2}]
 set bar_in 0.32
 set bar_out 4.6
 set bar_x 9.52
 set plate_x 8.9
-set zone [expr {$py - 2 * $bar_out}]
+set zone [expr {$row_pitch - 2 * $bar_out}]
 set unit_ohm 146.0
 
 proc snap {value} {return [expr {round($value * 200.0) / 200.0}]}
@@ -81,8 +81,8 @@ foreach {row line} $rows {
     }
     set odd [expr {abs($row) == 1}]
     foreach {c name} $line {
-        set x [expr {$c * $px + ($odd ? $shift : 0.0)}]
-        set y [expr {$row * $py}]
+        set x [expr {$c * $pitch + ($odd ? $shift : 0.0)}]
+        set y [expr {$row * $row_pitch}]
         getcell $device child 0 0 parent [snap $x]um [snap $y]um
         lappend units $name $x $y $row
         set where($name) [list $x $y $row]
@@ -98,8 +98,8 @@ foreach {name x y row} $units {
 
 # guard rings of neighbouring rows joined in the ring columns
 for {set row -3} {$row < 3} {incr row} {
-    foreach x [list [expr {-0.75 * $px}] [expr {9.75 * $px}]] {
-        rect metal1 [expr {$x - 1.0}] [expr {$row * $py + 5.385}] [expr {$x + 1.0}] [expr {($row + 1) * $py - 5.385}]
+    foreach x [list [expr {-0.75 * $pitch}] [expr {9.75 * $pitch}]] {
+        rect metal1 [expr {$x - 1.0}] [expr {$row * $row_pitch + 5.385}] [expr {$x + 1.0}] [expr {($row + 1) * $row_pitch - 5.385}]
     }
 }
 
@@ -143,10 +143,10 @@ proc join_beside {left right side} {
 }
 
 proc join_across {unit side} {
-    global where bar_out bar_x py
+    global where bar_out bar_x row_pitch
     lassign $where($unit) x y
     set y0 [expr {$y + $side * ($bar_out - 0.1)}]
-    set y1 [expr {$y + $side * ($py - $bar_out + 0.1)}]
+    set y1 [expr {$y + $side * ($row_pitch - $bar_out + 0.1)}]
     rect {metal4 metal5} [expr {$x - $bar_x}] $y0 [expr {$x + $bar_x}] $y1
 }
 
@@ -165,8 +165,8 @@ join_beside TERM0 TERM1 1
 
 # N1 feed plate over the first series position and the ring column
 lassign $where(SER7) x1 y1
-rect {metal4 metal5} [expr {-1.5 * $px + 0.3}] $bar_in [expr {$x1 - $bar_x + 0.1}] $bar_out
-port_label N1 metal4 [expr {-1.5 * $px + 1.0}] [expr {($bar_in + $bar_out) / 2}]
+rect {metal4 metal5} [expr {-1.5 * $pitch + 0.3}] $bar_in [expr {$x1 - $bar_x + 0.1}] $bar_out
+port_label N1 metal4 [expr {-1.5 * $pitch + 1.0}] [expr {($bar_in + $bar_out) / 2}]
 
 # ladder gate VG: M3 tracks over the gate pads, joined by an M4 spine at the right
 proc gate_vias {x y} {
@@ -178,7 +178,7 @@ proc gate_vias {x y} {
     }
 }
 
-set spine [expr {10 * $px}]
+set spine [expr {10 * $pitch}]
 foreach {names pad} {{LEG7 LEG5 LEG3 LEG1} -1 {SER7 SER6 SER5 SER4 SER3 SER2 SER1 TERM0 TERM1} 1 {LEG6 LEG4 LEG2 LEG0} 1} {
     lassign $where([lindex $names 0]) x0 y
     set yt [expr {$y + $pad * 5.095}]
@@ -189,7 +189,7 @@ foreach {names pad} {{LEG7 LEG5 LEG3 LEG1} -1 {SER7 SER6 SER5 SER4 SER3 SER2 SER
     rect metal3 [expr {$x0 - 9.1}] [expr {$yt - 0.145}] [expr {$spine + 0.3}] [expr {$yt + 0.145}]
     rect via3 [expr {$spine - 0.1}] [expr {$yt - 0.1}] [expr {$spine + 0.1}] [expr {$yt + 0.1}]
 }
-rect metal4 [expr {$spine - 0.5}] [expr {-$py + 4.8}] [expr {$spine + 0.5}] [expr {$py - 4.8}]
+rect metal4 [expr {$spine - 0.5}] [expr {-$row_pitch + 4.8}] [expr {$spine + 0.5}] [expr {$row_pitch - 4.8}]
 port_label VG metal4 $spine 0
 
 # switch gates: pads on the outer side, M4 stubs into the ring rows, tracks to the left edge
@@ -205,14 +205,14 @@ foreach row {2 -2} {
         set yt [expr {$y + $side * (6.6 + $order)}]
         rect via3 [expr {$xs - 0.1}] [expr {$yp - 0.1}] [expr {$xs + 0.1}] [expr {$yp + 0.1}]
         rect metal4 [expr {$xs - 0.19}] [expr {$yp - $side * 0.2}] [expr {$xs + 0.19}] [expr {$yt + $side * 0.19}]
-        rect metal4 [expr {-1.5 * $px + 0.3}] [expr {$yt - 0.19}] [expr {$xs + 0.19}] [expr {$yt + 0.19}]
-        port_label G$bus$bit metal4 [expr {-1.5 * $px + 0.6}] $yt
+        rect metal4 [expr {-1.5 * $pitch + 0.3}] [expr {$yt - 0.19}] [expr {$xs + 0.19}] [expr {$yt + 0.19}]
+        port_label G$bus$bit metal4 [expr {-1.5 * $pitch + 0.6}] $yt
         incr order
     }
 }
 
 # switch drains: M5 and TopMetal plates over the outer half and the ring row, with via fields
-set reach [expr {$py - 0.1}]
+set reach [expr {$row_pitch - 0.1}]
 foreach {name x y row} $units {
     if {![regexp {^SW([OD])} $name -> bus]} continue
     set side [expr {$row > 0 ? 1 : -1}]
@@ -249,8 +249,8 @@ set leg_ohm [expr {($across_sq + $leg_sq) * $plate_sheet}]
 set term_plate_ohm [expr {(2 * $half_len / (3 * $half_high)) * $plate_sheet}]
 
 # star pads over the left ring column, each the sense point of its bus
-set star(O) [list [expr {-$px}] 0.0 8.0 20.2 metal6 TopMetal1 1.64 OUTBUS]
-set star(D) [list [expr {-$px}] 0.0 8.0 20.2 metal7 TopMetal2 2.0 DUMPBUS]
+set star(O) [list [expr {-$pitch}] 0.0 8.0 20.2 metal6 TopMetal1 1.64 OUTBUS]
+set star(D) [list [expr {-$pitch}] 0.0 8.0 20.2 metal7 TopMetal2 2.0 DUMPBUS]
 
 # spokes: bit, bus, x of the drop from the switch, lane, widest width the lane allows
 set spokes {
@@ -262,10 +262,10 @@ set spokes {
 
 # drop from the switch plate, lane, into the pad; squares inside the pad up to its centre
 proc spoke_path {bit bus xv lane} {
-    global star py bar_in where
+    global star row_pitch bar_in where
     lassign $star($bus) xc yc hx hy
     set side [expr {[lindex $where(SW$bus$bit) 2] > 0 ? 1 : -1}]
-    set ystart [expr {$side * (2 * $py + $bar_in)}]
+    set ystart [expr {$side * (2 * $row_pitch + $bar_in)}]
     return [list [list $xv $ystart $xv $lane [expr {$xc + $hx}] $lane] [expr {$hx / (2 * $hy) + abs($lane) / (2 * $hx)}]]
 }
 
@@ -339,8 +339,8 @@ foreach bus {O D} {
 }
 
 # substrate
-rect metal1 [expr {-$px - 1.0}] [expr {3 * $py + 5.385}] [expr {-$px + 1.0}] [expr {3 * $py + 5.545}]
-port_label VSS metal1 [expr {-$px}] [expr {3 * $py + 5.465}]
+rect metal1 [expr {-$pitch - 1.0}] [expr {3 * $row_pitch + 5.385}] [expr {-$pitch + 1.0}] [expr {3 * $row_pitch + 5.545}]
+port_label VSS metal1 [expr {-$pitch}] [expr {3 * $row_pitch + 5.465}]
 
 # route table: wire from each node to the bus sense points, leg against the rest of the ladder
 puts "route resistance (ohm, kit typical sheet and via values; units $unit_ohm ohm)"
