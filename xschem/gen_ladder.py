@@ -40,7 +40,7 @@ def main(path):
     text(-200, -260, "every unit W/L = 40 for about 146 ohm at V_L = 75 mV and 512 uA")
     text(-200, -230, "W L = 152 um2 keeps a unit's current sigma near 0.08 % at tt")
     text(-200, -200, "one gate VG and one bulk VSS, so each node halves its current by symmetry")
-    text(-200, -170, "eight fingers of 9.75 um each, as drawn in layout/haald_ladder.tcl")
+    text(-200, -170, "eight fingers of 9.75 um each, as drawn")
 
     for step, bit in enumerate(range(BITS - 1, -1, -1)):
         x = step * 300

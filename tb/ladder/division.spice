@@ -52,10 +52,10 @@ xdut vg 0 n1 outbus dumpbus go0 go1 go2 go3 go4 go5 go6 go7 gd0 gd1 gd2 gd3 gd4 
 .control
 set num_threads=1
 save i(vout) i(vdump) i(vmn1) v(n1)
-let von = @vvg[dc]
+let gate_on = @vvg[dc]
 
 * bit 7 alone (code 128): the row's figure
-alter vgo7 dc = $&von
+alter vgo7 dc = $&gate_on
 alter vgd7 dc = 0
 op
 let msb_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.5)
@@ -64,58 +64,58 @@ let n1_ua = 1e6 * i(vmn1)
 let sum_error_pct = 100 * abs((-i(vout) - i(vdump)) / i(vmn1) - 1)
 print msb_error_pct n1_volts n1_ua sum_error_pct
 alter vgo7 dc = 0
-alter vgd7 dc = $&von
+alter vgd7 dc = $&gate_on
 
 * lower bits, each alone, as a share of I(N1) against 2^(k - 8)
-alter vgo6 dc = $&von
+alter vgo6 dc = $&gate_on
 alter vgd6 dc = 0
 op
 let bit6_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.25)
 print bit6_error_pct
 alter vgo6 dc = 0
-alter vgd6 dc = $&von
+alter vgd6 dc = $&gate_on
 
-alter vgo5 dc = $&von
+alter vgo5 dc = $&gate_on
 alter vgd5 dc = 0
 op
 let bit5_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.125)
 print bit5_error_pct
 alter vgo5 dc = 0
-alter vgd5 dc = $&von
+alter vgd5 dc = $&gate_on
 
-alter vgo4 dc = $&von
+alter vgo4 dc = $&gate_on
 alter vgd4 dc = 0
 op
 let bit4_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.0625)
 print bit4_error_pct
 alter vgo4 dc = 0
-alter vgd4 dc = $&von
+alter vgd4 dc = $&gate_on
 
-alter vgo3 dc = $&von
+alter vgo3 dc = $&gate_on
 alter vgd3 dc = 0
 op
 let bit3_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.03125)
 print bit3_error_pct
 alter vgo3 dc = 0
-alter vgd3 dc = $&von
+alter vgd3 dc = $&gate_on
 
-alter vgo2 dc = $&von
+alter vgo2 dc = $&gate_on
 alter vgd2 dc = 0
 op
 let bit2_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.015625)
 print bit2_error_pct
 alter vgo2 dc = 0
-alter vgd2 dc = $&von
+alter vgd2 dc = $&gate_on
 
-alter vgo1 dc = $&von
+alter vgo1 dc = $&gate_on
 alter vgd1 dc = 0
 op
 let bit1_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.0078125)
 print bit1_error_pct
 alter vgo1 dc = 0
-alter vgd1 dc = $&von
+alter vgd1 dc = $&gate_on
 
-alter vgo0 dc = $&von
+alter vgo0 dc = $&gate_on
 alter vgd0 dc = 0
 op
 let bit0_error_pct = 100 * abs(-i(vout) / i(vmn1) - 0.00390625)
