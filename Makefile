@@ -73,8 +73,8 @@ offset: all
 # DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only
 WIRE_CORNERS ?= tt,ff_hot
 wires: all
-	signoff sim signoff/haald.toml linearity --corner $(WIRE_CORNERS) --samples 0 --out build/wires/c
-	signoff sim signoff/haald.toml linearity --corner $(WIRE_CORNERS) --samples 0 -D wires=rc --out build/wires/rc
+	signoff sim signoff/records/haald_wires.toml linearity --corner $(WIRE_CORNERS) --samples 0 --out build/wires/c
+	signoff sim signoff/records/haald_wires.toml linearity --corner $(WIRE_CORNERS) --samples 0 -D wires=rc --out build/wires/rc
 	@echo "corner    dnl_c  inl_c  dnl_rc  inl_rc  (LSB)"
 	@awk -F, 'FNR == 1 {file++; next} {value[file, $$1, $$2] = $$3; corner[$$2] = 1} \
 	  END {for (c in corner) printf "%-8s %6.3f %6.3f %7.3f %7.3f\n", c, value[1, "dnl", c], value[1, "inl", c], value[2, "dnl", c], value[2, "inl", c]}' \
