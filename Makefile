@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ctrl models test typical offset wires blocks plots layout-image clean
+.PHONY: all netlists layout ctrl models test typical offset wires blocks crossings plots layout-image clean
 
 all: netlists layout ctrl models tb/codes_gray.spice
 
@@ -91,6 +91,13 @@ blocks: all
 	  sh tb/run_deck.sh $$deck $(CORNER) build/blocks/$(CORNER)/$$name || exit 1; \
 	  echo "== $$name"; grep -E '^[a-z_0-9]+ += ' build/blocks/$(CORNER)/$$name/run.log; \
 	done
+
+# each block's shortest bench and the DAC's linearity and settling at the crossings of the
+# specification's ranges, outside CI: the record is in doc/crossings.rst
+CROSSINGS := ss_cold_hv ff_hot_lv ff_cold ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs sf_cold sf_hot fs_cold fs_hot
+CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity.spice tb/settling.spice
+crossings: all
+	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 
 # datasheet figures at tt from the schematic: doc/linearity.png and doc/settling.png
 plots: all
