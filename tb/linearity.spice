@@ -12,13 +12,14 @@ vddb vddb 0 {vdd}
 
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
-* replica ladder units at VG with source and drain on a bus, for the kit model's vth: no
-* unit's source sits above its bus, so these two set the smallest overdrive of the 33
+* replica ladder units of the drawn geometry (8 fingers of 9.75 um) at VG, source and drain
+* on a bus, for the kit model's vth: no unit's source sits above its bus, so these two set
+* the smallest overdrive of the 33
 bgate replica_gate 0 v = v(xdut.vg)
 bout replica_out 0 v = v(xdut.outbus)
 bdump replica_dump 0 v = v(xdut.dumpbus)
-xreplicaout replica_out replica_gate replica_out 0 sg13_lv_nmos w=78u l=1.95u ng=1 m=1
-xreplicadump replica_dump replica_gate replica_dump 0 sg13_lv_nmos w=78u l=1.95u ng=1 m=1
+xreplicaout replica_out replica_gate replica_out 0 sg13_lv_nmos w=78u l=1.95u ng=8 m=1
+xreplicadump replica_dump replica_gate replica_dump 0 sg13_lv_nmos w=78u l=1.95u ng=8 m=1
 
 * trapezoidal integration: with Gear the bandgap's PNP stops the run with "timestep too
 * small" at a slot edge at ss_cold, ss_hot and ff_hot; every slot still ends at DC
