@@ -13,11 +13,14 @@ close $itf
 set plate_sheet [expr {1.0 / (1.0 / $sheet(Metal4) + 1.0 / $sheet(Metal5))}]
 
 # unit grid: units abut along a row and share guard rings, while rows stand apart because the leg rows sit half a pitch over
+# every unit has its own substrate-tie ring, so no N+ area is more than about 5 um from a tie (LU.b allows 20 um)
 set pitch 19.66
 set row_pitch 11.62
 set shift [expr {$pitch / 2}]
 set bar_in 0.32
 set bar_out 4.6
+# plates 19.04 um wide on the 19.66 um pitch leave 0.62 um between neighbours, and the two halves of a unit 0.64 um,
+# over the 0.6 um that Mn.f asks beside metal wider than 10 um
 set bar_x 9.52
 set plate_x 8.9
 set zone [expr {$row_pitch - 2 * $bar_out}]
@@ -253,6 +256,7 @@ set star(O) [list [expr {-$pitch}] 0.0 8.0 20.2 metal6 TopMetal1 1.64 OUTBUS]
 set star(D) [list [expr {-$pitch}] 0.0 8.0 20.2 metal7 TopMetal2 2.0 DUMPBUS]
 
 # spokes: bit, bus, x of the drop from the switch, lane, widest width the lane allows
+# the widest widths keep TopMetal1 lanes 1.64 um apart (TM1.b) and TopMetal2 lanes 2.0 um apart (TM2.b)
 set spokes {
     7 O 7.5 18.4 3.36  5 O 39.32 13.1 3.36  3 O 78.64 7.8 3.36  1 O 117.96 2.5 3.36
     6 O 12.0 -18.4 3.36  4 O 58.98 -13.1 3.36  2 O 98.30 -7.8 3.36  0 O 137.62 -2.5 3.36

@@ -1,4 +1,4 @@
-* haald_ladder division: one bit on at a time, buses held at 0.2 V, N1 fed 512 uA
+* haald_ladder division: one bit on at a time, buses held at 0.2 V, 512 uA drawn from N1
 
 .param vgate = 0.8
 
