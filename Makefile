@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ctrl models test typical offset wires blocks crossings plots layout-image clean
+.PHONY: all netlists layout ctrl models test typical offset wires wires-record blocks crossings plots layout-image clean
 
 all: netlists layout ctrl models tb/codes_gray.spice
 
@@ -70,15 +70,26 @@ typical: all
 offset: all
 	sh tb/run_offset.sh tt
 
-# DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only
-WIRE_CORNERS ?= tt,ff_hot
+# DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only, outside CI:
+# make wires WIRES_OUT=DIR; each corner runs alone because a resistance-extracted ladder is slow
+WIRE_CORNERS ?= tt ff_hot
+WIRES_OUT ?= build/wires
 wires: all
-	signoff sim signoff/records/haald_wires.toml linearity --corner $(WIRE_CORNERS) --samples 0 --out build/wires/c
-	signoff sim signoff/records/haald_wires.toml linearity --corner $(WIRE_CORNERS) --samples 0 -D wires=rc --out build/wires/rc
-	@echo "corner    dnl_c  inl_c  dnl_rc  inl_rc  (LSB)"
-	@awk -F, 'FNR == 1 {file++; next} {value[file, $$1, $$2] = $$3; corner[$$2] = 1} \
-	  END {for (c in corner) printf "%-8s %6.3f %6.3f %7.3f %7.3f\n", c, value[1, "dnl", c], value[1, "inl", c], value[2, "dnl", c], value[2, "inl", c]}' \
-	  build/wires/c/spec/values.csv build/wires/rc/spec/values.csv
+	@for corner in $(WIRE_CORNERS); do \
+	  for wires in c rc; do \
+	    signoff sim signoff/records/haald_wires.toml linearity --corner $$corner --samples 0 -j 1 \
+	      -D wires=$$wires --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
+	  done; \
+	done
+	@$(MAKE) --no-print-directory wires-record
+
+# the table alone, from runs already in WIRES_OUT
+wires-record:
+	@for corner in $(WIRE_CORNERS); do \
+	  awk -F, -v corner=$$corner 'FNR == 1 {file++} $$2 == corner {value[file, $$1] = $$3} \
+	    END {printf "%-8s %7.3f %7.3f %7.3f %7.3f\n", corner, value[1, "dnl"], value[1, "inl"], value[2, "dnl"], value[2, "inl"]}' \
+	    $(WIRES_OUT)/c/$$corner/spec/values.csv $(WIRES_OUT)/rc/$$corner/spec/values.csv; \
+	done | (echo "corner     dnl_c   inl_c  dnl_rc  inl_rc  (LSB)"; cat) | tee $(WIRES_OUT)/record.txt
 
 clean:
 	rm -rf build
