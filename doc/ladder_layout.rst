@@ -138,6 +138,31 @@ The capacitance-only figures are from ``signoff run signoff/ladder.toml`` (run
 signoff/ladder.toml division -D wires=rc`` (run /work/runs/layout/division_rc), both on
 the extracted layout.
 
+With the extracted ladder and the other cells from their schematics, the linearity bench
+of the whole DAC gives the figures below (``signoff sim signoff/haald.toml linearity
+--samples 0``, runs /work/runs/layout/lin_c_tt and /work/runs/layout/lin_c_ff_hot,
+capacitance only). At ff_hot the regulated cascode's OTA leaves OUTBUS 3.4 mV above
+DUMPBUS at code 0, which sets DNL, INL and the smallest step there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - DNL (LSB)
+     - INL (LSB)
+     - Smallest step (LSB)
+     - Smallest overdrive (V)
+   * - tt
+     - 0.156
+     - 0.130
+     - 0.86
+     - 0.332
+   * - ff_hot
+     - 1.616
+     - 2.112
+     - -0.122
+     - 0.524
+
 Magic extracts every finger as a device of its own, so the extracted ladder holds 656
 devices, 392 of them in the dummies, where the schematic holds 33. Every bench of the
 whole DAC simulates this netlist and slows down accordingly (linearity at tt took 16
