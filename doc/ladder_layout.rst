@@ -163,6 +163,11 @@ DUMPBUS at code 0, which sets DNL, INL and the smallest step there.
      - -0.122
      - 0.524
 
+``make wires`` runs the same bench at tt and ff_hot with the ladder extracted once with
+capacitance only and once with wire resistance, and tabulates DNL and INL side by side. The
+resistance-extracted ladder holds about 10,500 resistors, and one such linearity run takes
+more than two hours.
+
 Magic extracts every finger as a device of its own, so the extracted ladder holds 656
 devices, 392 of them in the dummies, where the schematic holds 33. Every bench of the
 whole DAC simulates this netlist and slows down accordingly (linearity at tt took 16
