@@ -3,12 +3,13 @@
 CELLS := haald_mirror haald_ladder haald_swdrv haald_regcas haald_bias haald_ioutb
 CORNERS := tt ss_cold ss_hot ff_hot
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists ctrl models test typical offset blocks crossings plots clean
+.PHONY: all netlists layout ctrl models test typical offset wires wires-record blocks crossings plots layout-image clean
 
-all: netlists ctrl models tb/codes_gray.spice
+all: netlists layout ctrl models tb/codes_gray.spice
 
 # leaf cells
 xschem/haald_ladder.sch: xschem/gen_ladder.py
@@ -20,6 +21,15 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 netlists: $(CELLS:%=build/xschem/%.spice)
+
+# drawn ladder; the script prints its route resistances and stops on one over budget
+build/layout/haald_ladder.gds: layout/haald_ladder.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/haald_ladder.tcl < /dev/null
+	@test -s $@
+
+layout: build/layout/haald_ladder.gds
 
 # register
 build/ctrl/haald_ctrl.v: rtl/haald_ctrl.sv rtl/synth.tcl
@@ -60,6 +70,27 @@ typical: all
 offset: all
 	sh tb/run_offset.sh tt
 
+# DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only, outside CI:
+# make wires WIRES_OUT=DIR; each corner runs alone because a resistance-extracted ladder is slow
+WIRE_CORNERS ?= tt ff_hot
+WIRES_OUT ?= build/wires
+wires: all
+	@for corner in $(WIRE_CORNERS); do \
+	  for wires in c rc; do \
+	    signoff sim signoff/records/haald_wires.toml linearity --corner $$corner --samples 0 -j 1 \
+	      -D wires=$$wires --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
+	  done; \
+	done
+	@$(MAKE) --no-print-directory wires-record
+
+# the table alone, from runs already in WIRES_OUT
+wires-record:
+	@for corner in $(WIRE_CORNERS); do \
+	  awk -F, -v corner=$$corner 'FNR == 1 {file++} $$2 == corner {value[file, $$1] = $$3} \
+	    END {printf "%-8s %7.3f %7.3f %7.3f %7.3f\n", corner, value[1, "dnl"], value[1, "inl"], value[2, "dnl"], value[2, "inl"]}' \
+	    $(WIRES_OUT)/c/$$corner/spec/values.csv $(WIRES_OUT)/rc/$$corner/spec/values.csv; \
+	done | (echo "corner     dnl_c   inl_c  dnl_rc  inl_rc  (LSB)"; cat) | tee $(WIRES_OUT)/record.txt
+
 clean:
 	rm -rf build
 
@@ -87,3 +118,9 @@ plots: all
 	sed 's/^\.endc/wrdata waves.txt i(vmeas)\n.endc/' tb/settling.spice > build/plots/settling_waves.spice
 	sh tb/run_deck.sh build/plots/settling_waves.spice tt build/plots/settling
 	python3 doc/plots.py build/plots/linearity/linearity_sweep.txt build/plots/settling/waves.txt doc
+
+# picture of the drawn ladder for the datasheet
+doc/ladder_layout.png: build/layout/haald_ladder.gds doc/ladder_layout.py
+	klayout -zz -r doc/ladder_layout.py -rd gds=build/layout/haald_ladder.gds -rd png=$@
+
+layout-image: doc/ladder_layout.png
