@@ -7,9 +7,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ctrl models test typical offset wires wires-record blocks crossings plots layout-image clean
+.PHONY: all netlists layout ladder-netlist ctrl models test typical offset wires wires-record blocks crossings plots layout-image clean
 
-all: netlists layout ctrl models tb/codes_gray.spice
+all: netlists layout ladder-netlist ctrl models tb/codes_gray.spice
 
 # leaf cells
 xschem/haald_ladder.sch: xschem/gen_ladder.py
@@ -30,6 +30,14 @@ build/layout/haald_ladder.gds: layout/haald_ladder.tcl
 	@test -s $@
 
 layout: build/layout/haald_ladder.gds
+
+# the DAC benches simulate Magic's extraction with each unit's fingers joined and the
+# shorted dummies dropped, which runs about five times faster than the 656 fingers
+build/extracted/haald_ladder_merged.spice: build/layout/haald_ladder.gds build/xschem/haald_ladder.spice layout/merge_fingers.py
+	signoff extract signoff/ladder.toml haald_ladder
+	python3 layout/merge_fingers.py build/extracted/haald_ladder.spice $@
+
+ladder-netlist: build/extracted/haald_ladder_merged.spice
 
 # register
 build/ctrl/haald_ctrl.v: rtl/haald_ctrl.sv rtl/synth.tcl
@@ -78,7 +86,7 @@ wires: all
 	@for corner in $(WIRE_CORNERS); do \
 	  for wires in c rc; do \
 	    signoff sim signoff/records/haald_wires.toml linearity --corner $$corner --samples 0 -j 1 \
-	      -D wires=$$wires --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
+	      -D wires=$$wires -D ladder_netlist= --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
 	  done; \
 	done
 	@$(MAKE) --no-print-directory wires-record

@@ -83,7 +83,7 @@ folded cascode's output sit near mid-supply, where its folding sinks can run in 
 inversion. As built, the output stage is a PMOS common-source device (10/0.5 um) with an
 NMOS pull-down (100/2 um, 20 uA) whose gate is coupled to the first stage's output through
 1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz. The first
-stage runs a 74 uA tail and 54 uA folding sinks, and Miller compensation is 4.5 pF with
+stage runs a 37 uA tail and 27 uA folding sinks, and Miller compensation is 3.75 pF with
 5.2 kohm in series. Both instances reference VBUSREF.
 
 With a 48/0.5 um cascode from a 0.2 V bus, the gate must reach these voltages (kit model,
@@ -124,7 +124,7 @@ the span.
    * - output slew into the gate
      - at least 20 V/us both ways, 50 V/us as the target
    * - supply current
-     - at most 160 uA (the DAC's supply row holds the total)
+     - at most 100 uA
    * - offset, sigma
      - at most 0.1 mV (0.05 mV as the target for the stretch row)
    * - phase margin of each bus loop
@@ -132,12 +132,11 @@ the span.
 
 As built, the gain is 83 to 88 dB at the gate voltages of codes 0 and 255 and the range
 keeps at least 97 mV inside its 80 dB edges at the four corners (regcas_dc block bench,
-schematic, before the first stage's currents were doubled). Two budgets are not met. The
-slew is 5 to 10 V/us in the settling bench, because a Miller stage slews at its first
-stage's current over the compensation capacitor, and 20 V/us would take about 180 uA per
-OTA. The offset is 212 uV sigma (40 seeds, regcas_offset block bench, before the currents
-were doubled), because a load mirror large enough for 100 uV costs the loop its margin.
-The design review records both.
+schematic). Two budgets are not met. The slew is 3 to 7 V/us in the settling bench,
+because a Miller stage slews at its first stage's current over the compensation
+capacitor, and 20 V/us would take about 180 uA per OTA. The offset is 212 uV sigma (40
+seeds, regcas_offset block bench), because a load mirror large enough for 100 uV costs the
+loop its margin. The design review records both.
 
 Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
 about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,

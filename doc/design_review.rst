@@ -295,7 +295,7 @@ extracted netlist. Figures marked "estimate" below are hand calculations.
        each mV of bus difference is 1 uA of output. A behavioural OTA of 10 MHz settled
        this step in 433 to 585 ns.
      - blocking (settling)
-     - Bridge raised to 10 kohm. The step now settles in 41 ns at tt and 62 ns at
+     - Bridge raised to 10 kohm. The step now settles in 61 ns at tt and 115 ns at
        ss_hot, with 68.6 degrees on the output loop at tt.
      - settling at every corner, which judges each step on its own.
    * - R16
@@ -305,9 +305,8 @@ extracted netlist. Figures marked "estimate" below are hand calculations.
        two-stage too. A behavioural model showed N1's dip set by the linear tail more
        than by slew.
      - major
-     - First-stage currents doubled (74 uA tail) with 4.5 pF, budget raised to 160 uA
-       per OTA inside the DAC's supply row. Slew 5 to 10 V/us as built, recorded as not
-       met.
+     - Doubling the first stage's currents was tried and reverted (DNL rose to 0.71 LSB
+       at ss_cold). Slew 3 to 7 V/us as built, recorded as not met.
      - settling and supply rows.
    * - R17
      - 0.1 mV of offset per OTA needs about 3,900 um2 of folding sink each with a

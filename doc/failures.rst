@@ -70,8 +70,7 @@ cascode's gate below about 0.24 V, where the cascode needs 0.23 V at code 0. At 
 code-0 current was 4.94 uA, the 0 to 1 step was -0.24 LSB, DNL 1.82 LSB and INL 2.43 LSB
 (linearity bench, schematic). The OTA is now a folded cascode with a PMOS common-source
 output stage and a class-AB pull-down. DNL at ff_hot is 0.149 LSB, INL 0.108 LSB and the
-code-0 current 1.23 uA (linearity at ff_hot, signoff sim, schematic, before the currents
-below were doubled).
+code-0 current 1.23 uA (linearity at ff_hot, signoff sim, schematic).
 
 Cascoded load of the folded cascode in triode
 ---------------------------------------------
@@ -98,15 +97,18 @@ DUMPBUS. The path from the cascode gate to OUTBUS then gains only about 0.03, an
 of bus difference is 1 uA of output current. After a 255 to 0 step the output took 392 ns
 at tt and 639 ns at ss_hot to come within 0.5 LSB (settling bench, schematic). The bridge
 is now 10 kohm, which keeps the code-0 margin (68.6 degrees at tt, loop bench) and brings
-that step to 41 ns at tt and 62 ns at ss_hot (settling bench, schematic, with the currents
-below doubled).
+that step to 61 ns at tt and 115 ns at ss_hot (settling bench, schematic).
 
-Second output stage doubled
----------------------------
-With the first stage's currents doubled, the output stage was doubled too (MO 20/0.5 um,
-MN2 200/2 um at 40 uA, 2 pF coupling) to move its pole up. Settling gained little (183 ns
-at tt, 246 ns at ss_hot) and the loop bench at tt fell to 33.7 degrees on the output loop
-and 30.5 degrees on the dump loop, so the change was reverted.
+Regulated cascode currents doubled
+----------------------------------
+To speed the step to code 255, the first stage's tail and folding sinks were doubled (74
+and 54 uA) with 4.5 pF of Miller capacitance. That step came down to 183 ns at tt and
+275 ns at ss_hot, but DNL rose to 0.32 LSB at tt and 0.71 LSB at ss_cold, with the large
+steps at scattered codes rather than at carries (linearity bench, schematic), and the
+ss_cold, 1.32 V crossing reached 0.86 LSB. The same circuit with the original currents
+gave 0.13 LSB at ss_cold, so the change was reverted. Doubling the output stage as well
+(MO 20/0.5 um, MN2 200/2 um) took the loop bench at tt to 33.7 degrees on the output loop
+and 30.5 degrees on the dump loop.
 
 Mirror units below saturation
 -----------------------------
@@ -148,7 +150,7 @@ VG to the channel (see settling below).
 Regulated cascode offset
 ------------------------
 The offset budget of 0.1 mV sigma per OTA was not met. A 40-seed run of the block
-(tb/blocks/regcas_offset.spice, before the currents were doubled) gave 212 uV, and a
+(tb/blocks/regcas_offset.spice) gave 212 uV, and a
 Pelgrom estimate from the kit's constants 187 uV, most of it from the PMOS load mirror.
 Load mirrors large enough for 100 uV (30/7.5 um) put a pole near 2.5 MHz and cost the loop
 its margin (39 to 47 degrees), so speed and margin were kept. The monotonic row, judged on
@@ -167,11 +169,12 @@ bench:
 #. 10 kohm bus bridge: steps to code 0 in 61 to 115 ns, steps to code 255 in 201 ns
    (ff_hot) to 346 ns (ss_hot).
 #. First-stage currents doubled with 4.5 pF of Miller capacitance: steps to code 255 in
-   183 ns at tt and 275 ns at ss_hot.
+   183 ns at tt and 275 ns at ss_hot, but DNL rose to 0.71 LSB at ss_cold, so it was
+   reverted to the fourth attempt.
 
 In the step to code 255 the tail is set by DUMPBUS. The dump cascode falls
 from 575 to 66 uA, DUMPBUS jumps about 50 mV, and its loop then settles with a time
-constant of about 50 ns. The output error tracks the bus difference at about 1.4 uA per
+constant of about 50 ns (ss_hot waveform, with the doubled currents). The output error tracks the bus difference at about 1.4 uA per
 mV, so the output is within 0.5 LSB only when DUMPBUS is back within about 0.7 mV. A
 faster dump loop needs more crossover than the present margin at code 0 allows. The best
 figures are in the README's results table.

@@ -53,12 +53,12 @@ C {lab_pin.sym} 1780 -600 0 0 {name=l26 lab=vbn3}
 C {lab_pin.sym} 1820 -570 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 1820 -600 0 1 {name=l28 lab=VSS}
 T {one tenth of MN2} 1840 -560 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPT l=4u w=320u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=MPT l=4u w=160u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} -20 -200 0 0 {name=l30 lab=IB}
 C {lab_pin.sym} 20 -170 0 1 {name=l31 lab=tail}
 C {lab_pin.sym} 20 -200 0 1 {name=l32 lab=VDD}
-T {74 uA tail, 8 x MPB; slew is this current over CC} 40 -160 0 0 0.15 0.15 {}
+T {37 uA tail, 4 x MPB} 40 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M1 l=3u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l33 lab=tail}
 C {lab_pin.sym} 280 -200 0 0 {name=l34 lab=SENSE}
@@ -71,49 +71,49 @@ C {lab_pin.sym} 580 -200 0 0 {name=l38 lab=VREF}
 C {lab_pin.sym} 620 -170 0 1 {name=l39 lab=xo}
 C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=tail}
 T {matched to M1} 640 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=30u w=322u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=30u w=161u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l41 lab=xd}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
-T {54 uA in strong inversion, L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=322u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {27 uA in strong inversion, L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=161u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l45 lab=xo}
 C {lab_pin.sym} 280 200 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 320 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l48 lab=VSS}
 T {matched to MS1} 340 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MC1 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=MC1 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 170 0 1 {name=l49 lab=yd}
 C {lab_pin.sym} 580 200 0 0 {name=l50 lab=vbn2}
 C {lab_pin.sym} 620 230 0 1 {name=l51 lab=xd}
 C {lab_pin.sym} 620 200 0 1 {name=l52 lab=VSS}
-T {18 uA in weak inversion, low saturation voltage} 640 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MC2 l=1u w=80u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {9 uA in weak inversion, low saturation voltage} 640 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MC2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l53 lab=y}
 C {lab_pin.sym} 880 200 0 0 {name=l54 lab=vbn2}
 C {lab_pin.sym} 920 230 0 1 {name=l55 lab=xo}
 C {lab_pin.sym} 920 200 0 1 {name=l56 lab=VSS}
 T {matched to MC1} 940 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=ML1 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=ML1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 170 0 1 {name=l57 lab=VDD}
 C {lab_pin.sym} 1180 200 0 0 {name=l58 lab=yd}
 C {lab_pin.sym} 1220 230 0 1 {name=l59 lab=pd}
 C {lab_pin.sym} 1220 200 0 1 {name=l60 lab=VDD}
 T {small, so the mirror pole stays above the crossover} 1240 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=ML2 l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 200 0 0 {name=ML2 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 170 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 1480 200 0 0 {name=l62 lab=yd}
 C {lab_pin.sym} 1520 230 0 1 {name=l63 lab=po}
 C {lab_pin.sym} 1520 200 0 1 {name=l64 lab=VDD}
 T {matched to ML1} 1540 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MP1 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 200 0 0 {name=MP1 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 170 0 1 {name=l65 lab=pd}
 C {lab_pin.sym} 1780 200 0 0 {name=l66 lab=vbp2}
 C {lab_pin.sym} 1820 230 0 1 {name=l67 lab=yd}
 C {lab_pin.sym} 1820 200 0 1 {name=l68 lab=VDD}
 T {load cascode} 1840 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MP2 l=1u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 200 0 0 {name=MP2 l=1u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 170 0 1 {name=l69 lab=po}
 C {lab_pin.sym} 2080 200 0 0 {name=l70 lab=vbp2}
 C {lab_pin.sym} 2120 230 0 1 {name=l71 lab=y}
@@ -155,10 +155,10 @@ C {lab_pin.sym} 900 1030 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CB3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 1 {name=l93 lab=vbn3}
 C {lab_pin.sym} 1200 1030 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=55e-6 l=55e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 1 {name=l95 lab=gate}
 C {lab_pin.sym} 1500 1030 0 1 {name=l96 lab=cz}
-T {4.5 pF Miller; 3.75 pF with this tail leaves the dump loop at 46 degrees at code 0, tt} 1540 1040 0 0 0.15 0.15 {}
+T {3.75 pF Miller; 3 pF leaves the dump loop under 60 degrees at code 0} 1540 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 1800 1000 0 0 {name=RZ w=0.5e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1800 970 0 1 {name=l97 lab=cz}
 C {lab_pin.sym} 1800 1030 0 1 {name=l98 lab=y}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 3300 1030 0 1 {name=l108 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 2700 600 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2700 570 0 1 {name=l109 lab=y}
 C {lab_pin.sym} 2700 630 0 1 {name=l110 lab=gn}
-T {drives MN2 with y above 0.3 MHz, so the gate is pulled down as hard as MO pulls it up} 2740 640 0 0 0.15 0.15 {}
+T {drives MN2 with y above about 0.2 MHz, so the gate is pulled down as hard as MO pulls it up} 2740 640 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RB w=0.5e-6 l=960e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 570 0 1 {name=l111 lab=vbn3}
 C {lab_pin.sym} 3000 630 0 1 {name=l112 lab=gn}
