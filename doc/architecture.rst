@@ -229,6 +229,14 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
 * tb/blocks/ holds block benches of haald_bias and haald_regcas, run by
   `make blocks CORNER=tt`.
 
+Layout
+------
+
+The ladder, its termination and its switches are drawn by layout/haald_ladder.tcl and
+described in the page "Ladder layout". Every bench of the whole DAC simulates the extracted
+ladder with its wiring capacitance, and the other cells from their schematics. The other
+cells are not drawn yet.
+
 Project rows
 ------------
 

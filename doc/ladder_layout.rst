@@ -19,7 +19,8 @@ Five rows of active units sit inside a ring of dummies. From the top they hold t
 switches of the odd bits, the odd legs, the series chain with the termination, the even
 legs and the switches of the even bits. The leg rows are offset by half a pitch, so every
 leg lies between the two series units that meet at its node (the MSB leg beside the first
-series unit and the N1 feed), and dummies fill the gaps. Each switch
+series unit and the N1 feed), and dummies fill the gaps. The array is interleaved rather
+than common-centroid, so a gradient is not cancelled but only spread, as estimated below. Each switch
 pair sits directly over or under its leg. The dummies have source, drain and gate on VSS, and every
 active unit has its gate on VG and its bulk on VSS.
 
@@ -133,42 +134,21 @@ swaps the two switches of bit 7 in the array plan and must be caught by LVS.
    * - Fault (bit 7 switches swapped)
      - caught by LVS
 
-The capacitance-only figures are from ``signoff run signoff/ladder.toml`` (run
-/work/runs/layout/ladder_run2), the resistance figures from ``signoff sim
-signoff/ladder.toml division -D wires=rc`` (run /work/runs/layout/division_rc), both on
+The capacitance-only figures are from ``signoff run signoff/ladder.toml``, the
+resistance figures from ``signoff sim signoff/ladder.toml division -D wires=rc``, both on
 the extracted layout.
 
-With the extracted ladder and the other cells from their schematics, the linearity bench
-of the whole DAC gives the figures below (``signoff sim signoff/haald.toml linearity
---samples 0``, runs /work/runs/layout/lin_c_tt and /work/runs/layout/lin_c_ff_hot,
-capacitance only). At ff_hot the regulated cascode's OTA leaves OUTBUS 3.4 mV above
-DUMPBUS at code 0, which sets DNL, INL and the smallest step there.
+Magic extracts every finger as a device of its own, so its netlist of the ladder holds 656
+devices, 392 of them in the dummies, where the schematic holds 33. A linearity run of the
+whole DAC took 16 minutes on that netlist. ``make all`` therefore also writes
+build/extracted/haald_ladder_merged.spice: layout/merge_fingers.py joins the eight fingers
+of each unit into one device with ng = 8 (summing the junction areas and perimeters on each
+net), drops the dummy fingers, whose four terminals are all on VSS, and keeps every
+extracted capacitor. signoff/haald.toml names that file as the ladder's extracted netlist,
+so every bench of the whole DAC simulates the drawn ladder with its wiring capacitance,
+and sign-off matches it against the schematic.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - DNL (LSB)
-     - INL (LSB)
-     - Smallest step (LSB)
-     - Smallest overdrive (V)
-   * - tt
-     - 0.156
-     - 0.130
-     - 0.86
-     - 0.332
-   * - ff_hot
-     - 1.616
-     - 2.112
-     - -0.122
-     - 0.524
-
-``make wires`` runs the same bench at tt and ff_hot with the ladder extracted once with
-capacitance only and once with wire resistance, and tabulates DNL and INL side by side. The
-resistance-extracted ladder holds about 10,500 resistors, and one such linearity run takes
-more than two hours.
-
-Magic extracts every finger as a device of its own, so the extracted ladder holds 656
-devices, 392 of them in the dummies, where the schematic holds 33. Every bench of the
-whole DAC simulates this netlist and slows down accordingly (linearity at tt took 16
-minutes with it).
+``make wires`` runs the linearity bench at tt and ff_hot on Magic's own netlist, once with
+capacitance only and once with wire resistance, and tabulates DNL and INL side by side.
+The resistance-extracted ladder holds about 10,500 resistors, and one such run takes more
+than two hours. The runs and their figures are in the README.
