@@ -38,11 +38,11 @@ Cells
        gate leaves VG - 0.1 V 3.2 ns after the on-going gate reaches it, and N1 dips
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
-     - Folded-cascode OTA with a PMOS input pair at 0.2 V (wells on the tail), followed by
-       a PMOS common-source stage that drives the gate of an NMOS output cascode, with an
-       NMOS pull-down whose gate is coupled to the first stage's output (class AB above
-       about 0.2 MHz). The inverting input is a pin of its own (SENSE), joined to the bus
-       in haald_core. See "Regulated cascode" below.
+     - Two-stage Miller OTA (PMOS pair 120/4 um with its wells on the tail, cascoded NMOS
+       mirror, NMOS second stage) driving an NMOS cascode of 48/0.5 um. This is still the
+       first cut: the folded-cascode rebuild planned below met the linearity rows at
+       ff_hot but delayed start-up, and did not land (see the design failures). The
+       inverting input is a pin of its own (SENSE), joined to the bus in haald_core.
    * - haald_bias
      - Self-biased bandgap current from diode-connected pnpMPA transistors with start-up;
        VBUSREF is that current in an rppd, filtered to an 8 kHz pole, with an NMOS
@@ -51,7 +51,7 @@ Cells
        flipped-follower buffer with 80 pF of cap_cmim and a class-AB sink, which returns
        the switch drivers' gate charge (see "VG and the
        switch drivers" below). Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
-       sinks of 10, 10 and 5 uA, and a 10 kohm rppd bridge from OUTBUS to DUMPBUS.
+       sinks of 10, 10 and 5 uA, and a 1 kohm rppd bridge from OUTBUS to DUMPBUS.
    * - haald_ioutb
      - PMOS from VDD to IOUTB, gate on VSS, for an IOUTB pin left open.
    * - haald_ctrl
@@ -74,17 +74,17 @@ every crossing of the specification's ranges.
 Regulated cascode
 ~~~~~~~~~~~~~~~~~
 
-haald_regcas is a folded-cascode OTA (PMOS input pair at 0.2 V with its wells on the tail,
-NMOS folding sinks, NMOS cascodes, cascoded PMOS load) followed by an output stage whose
-output is the output cascode's gate. A single folded-cascode stage cannot reach 80 dB here,
-because an lv NMOS gives a gm/gds of at most about 84 even at L = 8 um, and its output could
-not swing low enough. The output stage supplies both the gain and the range, and lets the
-folded cascode's output sit near mid-supply, where its folding sinks can run in strong
-inversion. As built, the output stage is a PMOS common-source device (10/0.5 um) with an
+The plan for haald_regcas is a folded-cascode OTA (PMOS input pair at 0.2 V with its wells
+on the tail, NMOS folding sinks, NMOS cascodes, cascoded PMOS load) followed by an output
+stage whose output is the output cascode's gate. A single folded-cascode stage cannot reach
+80 dB here, because an lv NMOS gives a gm/gds of at most about 84 even at L = 8 um, and its
+output could not swing low enough. The output stage supplies both the gain and the range,
+and lets the folded cascode's output sit near mid-supply, where its folding sinks can run
+in strong inversion. It was built with a PMOS common-source output stage (10/0.5 um) and an
 NMOS pull-down (100/2 um, 20 uA) whose gate is coupled to the first stage's output through
-1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz. The first
-stage runs a 37 uA tail and 27 uA folding sinks, and Miller compensation is 3.75 pF with
-5.2 kohm in series. Both instances reference VBUSREF.
+1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz. That circuit
+did not land, because in the whole DAC it held both buses near 0.5 V for 17 us after
+power-up (see the design failures). The first cut stays in haald_regcas until it is mended.
 
 With a 48/0.5 um cascode from a 0.2 V bus, the gate must reach these voltages (kit model,
 single device, drain at 1.0 V):
@@ -130,13 +130,13 @@ the span.
    * - phase margin of each bus loop
      - at least 45 degrees at every code, 60 degrees as the target
 
-As built, the gain is 83 to 88 dB at the gate voltages of codes 0 and 255 and the range
-keeps at least 97 mV inside its 80 dB edges at the four corners (regcas_dc block bench,
-schematic). Two budgets are not met. The slew is 3 to 7 V/us in the settling bench,
-because a Miller stage slews at its first stage's current over the compensation
-capacitor, and 20 V/us would take about 180 uA per OTA. The offset is 212 uV sigma (40
-seeds, regcas_offset block bench), because a load mirror large enough for 100 uV costs the
-loop its margin. The design review records both.
+The rebuilt OTA gave 83 to 88 dB at the gate voltages of codes 0 and 255 and kept at least
+97 mV inside its 80 dB edges at the four corners (regcas_dc block bench of the rebuilt
+circuit, schematic). Two budgets were not met. Its slew was 3 to 7 V/us in the settling
+bench, because a Miller stage slews at its first stage's current over the compensation
+capacitor, and 20 V/us would take about 180 uA per OTA. Its offset was 212 uV sigma (40
+seeds of a block bench), because a load mirror large enough for 100 uV costs the loop its
+margin. The design review records both.
 
 Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
 about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,

@@ -20,10 +20,10 @@ The division rests on symmetry, and the circuit is built to keep it:
   VG and one bulk VSS. A unit's channel current is then a function of the same gate-to-bulk
   voltage and of its two terminal voltages, so two equal branches between equal voltages
   carry equal currents whatever the I-V curve, in triode or near saturation.
-* VG comes from a servo that holds a replica unit at the resistance of an rppd reference,
-  fed from a bandgap current, so VG does not track the supply and V_L (the drop across the
-  ladder) stays near 75 mV as mobility and threshold move with process and temperature.
-  With VG between 0.73 and 0.87 V and N1 near 0.11 to 0.13 V over the corners, the units
+* VG comes from a servo that holds a replica unit at a drop V_L set by a resistor ratio on
+  the bias core's PTAT current, so VG does not track the supply and V_L (the drop across
+  the ladder) rises with temperature, which keeps VG below its ceiling at the hot corners.
+  With VG between 0.74 and 0.85 V and N1 near 0.09 to 0.12 V over the corners, the units
   stay in triode.
 * OUTBUS and DUMPBUS are both held at the same VBUSREF of about 0.2 V, each by its own
   regulated cascode, so no leg sees a different end voltage when it is switched. A bus
@@ -79,8 +79,9 @@ Pins
 Characteristics
 ---------------
 
-Schematic figures from ``signoff run signoff/haald.toml`` at tt, ss_cold, ss_hot and
-ff_hot (see the README for the run and the pending list for what is not met).
+Figures from ``signoff run signoff/haald.toml`` at tt, ss_cold, ss_hot and ff_hot, with the
+extracted ladder and every other cell from its schematic (see the README for the run and
+the pending list for what is not met).
 
 .. list-table::
    :header-rows: 1
@@ -90,44 +91,44 @@ ff_hot (see the README for the run and the pending list for what is not met).
      - Range over corners
      - Bench
    * - Full scale, code 255
-     - 513.3 uA
-     - 510.7 to 513.3 uA
+     - 512.5 uA
+     - 508.0 to 512.7 uA
      - function
    * - Zero-code current
      - 1.10 uA
-     - 0.90 to 4.94 uA
+     - 0.90 to 4.92 uA
      - linearity
    * - DNL, INL (nominal)
-     - 0.108, 0.112 LSB
-     - up to 1.82, 2.43 LSB (ff_hot)
+     - 0.072, 0.092 LSB
+     - up to 1.55, 2.02 LSB (ff_hot)
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
-     - 0.328 LSB
+     - 0.551 LSB
      -
      - linearity
    * - Full-scale settling to 0.5 LSB
-     - 214 to 425 ns
-     - up to 4.36 us (ff_hot)
+     - 139 to 289 ns
+     - up to 667 ns (ss_hot)
      - settling
    * - Output ripple, 50 mV at 1 MHz on VDD
-     - 0.47 uA
-     - 0.43 to 0.98 uA
+     - 0.36 uA
+     - 0.35 to 0.70 uA
      - ripple
    * - Full-scale change, IOUT 0.5 to 1.0 V
      - 0.009 LSB
-     - up to 0.19 LSB
+     - up to 0.18 LSB
      - compliance
    * - Supply current at code 128, without reference and output
-     - 0.295 mA
+     - 0.319 mA
      -
      - supply
    * - Start-up after a 10 us supply ramp
-     - 9.7 us
-     - up to 18.1 us
+     - 4.0 us
+     - up to 7.4 us
      - startup
    * - VG, V(N1), V_L at code 255
-     - 0.754 V, 0.125 V, 76 mV
-     - 0.726 to 0.867 V, 0.108 to 0.128 V, 75 to 88 mV
+     - 0.762 V, 0.115 V, 86 mV
+     - 0.739 to 0.847 V, 0.094 to 0.118 V, 86 to 103 mV
      - linearity
 
 Figures
@@ -135,9 +136,10 @@ Figures
 
 .. image:: linearity.png
 
-INL and DNL at tt from the linearity bench on the schematic (``make plots``).
+INL and DNL at tt from the linearity bench on the schematic of the first circuit, before
+the mirror and VG were rebuilt and the ladder was drawn (``make plots``).
 
 .. image:: settling.png
 
-Output current after the full-scale steps at tt from the settling bench on the schematic
-(``make plots``); the grey lines are the 0.5 LSB band.
+Output current after the full-scale steps at tt from the settling bench on the schematic of
+the first circuit (``make plots``); the grey lines are the 0.5 LSB band.

@@ -278,7 +278,10 @@ The plan as built (the folded-cascode regulated cascode with its PMOS output sta
 AC-coupled pull-down, the VG buffer's class-AB sink and the weak-inversion mirror) was read
 by a reviewer with only the specification and the plan. The reviewer ran single kit
 devices and behavioural OTA models in ngspice, and no folded-cascode OTA, mismatch run or
-extracted netlist. Figures marked "estimate" below are hand calculations.
+extracted netlist. Figures marked "estimate" below are hand calculations. The rebuilt
+regulated cascode then failed the start-up row in the whole DAC and did not land, so R15 to
+R18, R20 and R21 stand for that circuit, and the first cut in this tree is covered by the
+cases of the first review.
 
 .. list-table::
    :header-rows: 1
@@ -295,8 +298,9 @@ extracted netlist. Figures marked "estimate" below are hand calculations.
        each mV of bus difference is 1 uA of output. A behavioural OTA of 10 MHz settled
        this step in 433 to 585 ns.
      - blocking (settling)
-     - Bridge raised to 10 kohm. The step now settles in 61 ns at tt and 115 ns at
-       ss_hot, with 68.6 degrees on the output loop at tt.
+     - With the rebuilt OTA, a 10 kohm bridge settled the step in 61 ns at tt and
+       115 ns at ss_hot, with 68.6 degrees on the output loop at tt. Neither landed (see
+       the design failures), so the first cut keeps its 1 kohm bridge.
      - settling at every corner, which judges each step on its own.
    * - R16
      - 20 V/us cannot be had within 100 uA per OTA (estimate: a Miller stage slews at

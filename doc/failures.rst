@@ -95,9 +95,10 @@ Output loop crept after a step to code 0
 At code 0 the output cascode carries 1 uA, about 30 uS of gm, against the 1 kohm bridge to
 DUMPBUS. The path from the cascode gate to OUTBUS then gains only about 0.03, and every mV
 of bus difference is 1 uA of output current. After a 255 to 0 step the output took 392 ns
-at tt and 639 ns at ss_hot to come within 0.5 LSB (settling bench, schematic). The bridge
-is now 10 kohm, which keeps the code-0 margin (68.6 degrees at tt, loop bench) and brings
-that step to 61 ns at tt and 115 ns at ss_hot (settling bench, schematic).
+at tt and 639 ns at ss_hot to come within 0.5 LSB (settling bench, schematic). With the rebuilt
+OTA, a 10 kohm bridge kept the code-0 margin (68.6 degrees at tt, loop bench) and brought
+that step to 61 ns at tt and 115 ns at ss_hot (settling bench, schematic). It left with the
+rebuilt OTA (below).
 
 Regulated cascode currents doubled
 ----------------------------------
@@ -109,6 +110,22 @@ ss_cold, 1.32 V crossing reached 0.86 LSB. The same circuit with the original cu
 gave 0.13 LSB at ss_cold, so the change was reverted. Doubling the output stage as well
 (MO 20/0.5 um, MN2 200/2 um) took the loop bench at tt to 33.7 degrees on the output loop
 and 30.5 degrees on the dump loop.
+
+Rebuilt regulated cascode delayed start-up
+------------------------------------------
+With the rebuilt OTA (10 kohm bridge, new mirror and VG sink, extracted ladder), the whole
+DAC met DNL, INL and the smallest step at all four corners (0.136 LSB, 0.104 LSB and
+0.958 LSB at ff_hot), but failed four rows that the first cut meets (signoff run,
+extracted ladder). Start-up took 34.8 to 55.4 us against 20 us: both buses sat near 0.5 V
+until about 17 us after the supply ramp began, and when the loops closed the input pair's
+tail fell from 1.0 to 0.5 V and pulled VBUSREF 13 mV low through the pair's gate-to-well
+capacitance (two 300/3 um pairs on VBUSREF), just before the fast-charge switch opened, so
+VBUSREF recovered through its 20 us filter (startup bench at tt, waveform). Ripple at 1 MHz
+read 1.87 uA at ss_hot against 1.0 uA, the compliance bench at tt read 154 LSB from an
+operating point that converged only by the transient fallback, and the loop bench at
+ss_cold found no crossover. The first cut was put back in haald_regcas. The rebuilt
+circuit needs a start-up path that closes the bus loops within a few microseconds and a
+smaller gate-to-well load on VBUSREF before it can land.
 
 Mirror units below saturation
 -----------------------------
@@ -165,16 +182,19 @@ bench:
 #. Quasi-floating gate on the second stage's pull-up: loop margins rose, settling did not
    change, because the first stage's slew limit remained.
 #. Folded-cascode OTA with a class-AB output stage, new mirror and VG sink: 273 to 390 ns
-   at tt. The step to code 0 crept (see above).
+   at tt. The step to code 0 crept (see above). This OTA did not land (see above).
 #. 10 kohm bus bridge: steps to code 0 in 61 to 115 ns, steps to code 255 in 201 ns
    (ff_hot) to 346 ns (ss_hot).
 #. First-stage currents doubled with 4.5 pF of Miller capacitance: steps to code 255 in
    183 ns at tt and 275 ns at ss_hot, but DNL rose to 0.71 LSB at ss_cold, so it was
-   reverted to the fourth attempt.
+   reverted to the fourth attempt. With the fourth attempt and the extracted ladder the
+   signoff run read 195 ns at tt, 193 ns at ff_hot and 321 ns at ss_hot.
 
 In the step to code 255 the tail is set by DUMPBUS. The dump cascode falls
 from 575 to 66 uA, DUMPBUS jumps about 50 mV, and its loop then settles with a time
-constant of about 50 ns (ss_hot waveform, with the doubled currents). The output error tracks the bus difference at about 1.4 uA per
-mV, so the output is within 0.5 LSB only when DUMPBUS is back within about 0.7 mV. A
-faster dump loop needs more crossover than the present margin at code 0 allows. The best
+constant of about 50 ns (ss_hot waveform, with the doubled currents). The output error
+tracks the bus difference at about 1.4 uA per mV, so the output is within 0.5 LSB only when DUMPBUS is back within about 0.7 mV. A
+faster dump loop needs more crossover than the present margin at code 0 allows.
+
+The tree keeps the first cut's regulated cascode with the new mirror and VG sink, whose
 figures are in the README's results table.

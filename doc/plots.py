@@ -37,7 +37,7 @@ def settling(waves, out):
     data = numpy.loadtxt(waves)
     time, current = data[:, 0], data[:, 1]
     figure, axes = plt.subplots(1, 2, figsize=(7, 3), sharey=False)
-    for axis, start, title in ((axes[0], 2e-6, "0 to 255"), (axes[1], 12e-6, "255 to 0")):
+    for axis, start, title in ((axes[0], 32e-6, "0 to 255"), (axes[1], 42e-6, "255 to 0")):
         final = current[(time > start + 9e-6) & (time < start + 10e-6)].mean()
         window = (time > start - 20e-9) & (time < start + 600e-9)
         axis.plot((time[window] - start) * 1e9, (current[window] - final) * 1e6, lw=1)

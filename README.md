@@ -16,47 +16,74 @@ divides its current in two by symmetry rather than by the device model.
                                   |  GO/GD[7:0]        64 uA keep-alive   [haald_ioutb] PMOS from VDD
  D[7:0],CLK,RST_N -->[haald_ctrl]-->[haald_swdrv] x8  (rail = VG)
                         [haald_bias] --> VG (replica servo, class-AB buffer), VBUSREF 0.2 V (filtered),
-                                         keep-alive sinks, 10 kohm bus bridge, OTA biases, start-up
+                                         keep-alive sinks, 1 kohm bus bridge, OTA biases, start-up
 ```
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with estimated wire loads,
-no layout yet), from `signoff run signoff/haald.toml`, run by .ci/run in a fresh clone of this tree, at the four corners
-tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 95 C) and ff_hot (1.32 V, 95 C).
-The bench that made each figure is named; "worst" is over the four corners.
+Every figure below comes from `signoff run signoff/haald.toml` on this tree, at the four
+corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 95 C) and ff_hot
+(1.32 V, 95 C). The ladder is the extracted layout with its wiring capacitance (Magic's
+extraction with each unit's fingers joined, see the page "Ladder layout"); every other cell
+is its schematic. The bench that made each figure is named; "worst" is over the four
+corners.
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| DNL, nominal | 0.8 LSB | 0.108 | 1.82 (ff_hot) | linearity | missed at ff_hot, pending |
-| INL, nominal | 1.0 LSB | 0.112 | 2.43 (ff_hot) | linearity | missed at ff_hot, pending |
-| Smallest step, 30 mismatch seeds | 0 LSB | 0.328 | 0.328 (tt) | linearity | met |
-| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 1.41 | 1.41 (tt) | linearity | missed, stretch |
-| Full-scale settling | 200 ns | 425 | 4360 (ff_hot) | settling | missed, pending |
-| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.47 | 0.98 (ss_hot) | ripple | met |
-| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.37 | 0.75 (ss_hot) | ripple | met |
-| Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.009 | 0.19 (ff_hot) | compliance | met |
-| Supply current, code 128 | 0.5 mA | 0.295 | (tt only) | supply | met |
-| Full scale at tt | 499.8 to 520.2 uA | 513.3 | (tt only) | function | met |
-| Full scale | 484.5 to 535.5 uA | 513.3 | 510.7 (ss_hot) | function | met |
-| Output loop phase margin | 45 deg | 61.6 | 61.6 (tt) | loop | met |
-| Dump loop phase margin | 45 deg | 49.8 | 49.4 (ss_cold) | loop | met |
-| Start-up | 20 us | 9.7 | 18.1 (ss_hot) | startup | met |
-| IOUTB open against tied (project row) | 0.5 LSB | 0.001 | 0.013 (ff_hot) | open_dump | met |
-| Mirror servo margin (project row) | 45 deg | 94.2 | 89.3 (ss_cold) | loop | met |
-| VG servo margin (project row) | 45 deg | 82.4 | 78.5 (ss_cold) | loop | met |
-| VG buffer margin (project row) | 45 deg | 87.2 | 87.2 (tt) | loop | met |
+| DNL, nominal | 0.8 LSB | 0.072 | 1.553 (ff_hot) | linearity | missed at ff_hot, pending |
+| INL, nominal | 1.0 LSB | 0.092 | 2.017 (ff_hot) | linearity | missed at ff_hot, pending |
+| Smallest step, 30 mismatch seeds | 0 LSB | 0.551 | 0.551 (tt) | linearity | met |
+| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 1.153 | 1.153 (tt) | linearity | missed, stretch |
+| Full-scale settling | 200 ns | 139 to 289 | 667 (ss_hot) | settling | missed, pending |
+| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.363 | 0.699 (ss_hot) | ripple | met |
+| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.280 | 0.526 (ss_hot) | ripple | met |
+| Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.009 | 0.179 (ff_hot) | compliance | met |
+| Supply current, code 128 | 0.5 mA | 0.319 | (tt only) | supply | met |
+| Full scale at tt | 499.8 to 520.2 uA | 512.5 | (tt only) | function | met |
+| Full scale | 484.5 to 535.5 uA | 512.5 | 508.0 (ss_hot) | function | met |
+| Output loop phase margin | 45 deg | 57.1 | 57.1 (tt) | loop | met |
+| Dump loop phase margin | 45 deg | 45.8 | 45.8 (tt) | loop | met |
+| Start-up | 20 us | 4.0 | 7.4 (ss_cold) | startup | met |
+| Smallest step, nominal (project row) | 0 LSB | 0.928 | -0.089 (ff_hot) | linearity | missed at ff_hot, pending |
+| Ladder overdrive (project row) | 0.2 V | 0.341 | 0.248 (ss_cold) | linearity | met |
+| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.269 (ss_hot) | linearity | met |
+| IOUTB open against tied (project row) | 0.5 LSB | 0.001 | 0.011 (ff_hot) | open_dump | met |
+| Mirror servo margin (project row) | 45 deg | 72.1 | 67.7 (ss_cold) | loop | met |
+| VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
+| VG buffer margin (project row) | 45 deg | 86.9 | 84.3 (ss_cold) | loop | met |
 | Model against transistors | 0.25 LSB | | | model | not built, pending |
 | Register bench, reset, flow, slack | | | | logic, flow | not built, pending |
 
 The planted circuit fault (the bus reference's fast-charge switch gate left on VSS) is
-caught by the startup row: 61 us at tt against 20 us.
+caught by the startup row. `signoff run signoff/ladder.toml` signs off the drawn ladder
+alone: DRC and LVS pass, its row (the MSB leg's division error, at most 0.05 %) reads
+0.0005 to 0.0079 %, and its planted fault (the two switches of bit 7 swapped in the array
+plan) is caught by LVS.
+
+The whole run took 33 minutes on 8 cores while four other simulations shared the machine.
+Several benches (settling, compliance, loop, open_dump) reach their operating point only
+through ngspice's transient fallback at some corners, which signoff notes. The settling
+bench therefore holds code 0 for 30 us before its first step.
+
+In the 30 mismatch seeds at tt the bus difference ranges from -0.30 to +0.60 mV at code 0
+and from -0.47 to +0.47 mV at code 255, and INL follows it (1.15 LSB at +0.60 mV, 0.08 LSB
+at +0.11 mV). The two OTAs' offsets set the stretch row, as the design review's case C4
+says.
+
+Two records run outside CI. The crossings of the specification's ranges are in the page
+"Crossings": the first-cut regulated cascode misses linearity at the fast, hot crossings
+and settling at all of them. The linearity record with the ladder's wire resistance (`make
+wires`) did not finish: one run on Magic's resistance-extracted ladder went past two hours.
+The ladder alone with wire resistance moves the MSB leg's division by 0.0033 % of I(N1) at
+tt (about 0.01 LSB; 0.0017 to 0.0107 % over the corners against 0.0005 to 0.0079 % with
+capacitance only, `signoff sim signoff/ladder.toml division -D wires=rc`).
 
 ### Bus offset sensitivity
 
 `make offset` moves the dump loop's reference by -0.5, 0 and +0.5 mV through a source in
 series with its sense pin and sweeps all codes at tt on transistors (schematic). It was run
-once on this tree (`make offset`, tb/offset.spice):
+once on the first circuit, before the mirror and VG were rebuilt and the ladder was drawn
+(`make offset`, tb/offset.spice):
 
 | Dump reference offset | Bus difference at code 0 | DNL | INL | Smallest step |
 |---|---|---|---|---|
@@ -69,10 +96,11 @@ plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
 
 ## Use
 
-The tools the project needs are ngspice, xschem, Yosys (with read_slang), python3 with
-pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that everything that failed is on the pending list.
+The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), python3
+with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS.
+Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+everything that failed is on the pending list.
 
 Build the DAC and run it at the typical corner, printing its full scale and linearity:
 
@@ -82,10 +110,19 @@ Run the unit tests and the whole sign-off, as CI does:
 
     make test
 
-`make test` runs `pytest`, then `signoff run` on every configuration in signoff/, and
-prints signoff/pending, the list of rows not met yet and of parts not built yet, each with
-its reason. Other targets: `make offset` (the record above), `make blocks CORNER=tt` (block
-benches of the bias and the regulated cascode), `make plots` (the datasheet's figures).
+`make test` runs `pytest`, then `signoff run` on every configuration in signoff/
+(haald.toml for the DAC, ladder.toml for the drawn ladder alone), and prints
+signoff/pending, the list of rows not met yet and of parts not built yet, each with its
+reason. Other targets, outside CI: `make offset` (the record above), `make crossings` (the
+record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
+extracted), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
+`make plots` (the datasheet's figures) and `make layout-image` (the layout picture).
+
+The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
+measured by a script of the project's own as well. They are not: signoff's drc runs the
+kit's KLayout deck on the drawn ladder, and that deck holds LU.b and the wide-metal rules
+(M1.e, M1.f, M2.e and their TopMetal2 counterparts), so the project writes no second check
+of what the sign-off command checks. The item stays on the pending list with that reason.
 
 ## Contents
 
@@ -93,8 +130,9 @@ benches of the bias and the regulated cascode), `make plots` (the datasheet's fi
 |---|---|
 | xschem/ | leaf cells; haald_ladder.sch is written by gen_ladder.py |
 | spice/ | haald_core and haald (hand-written), haald_ctrl (written by gen_haald_ctrl.py from the Yosys netlist) |
+| layout/ | the ladder's Magic script, the finger merge for its extracted netlist, a gradient model of its array |
 | rtl/ | register RTL and its Yosys script |
-| tb/ | benches, bench surroundings, block benches, the code staircase (written by gen_codes_gray.py) |
+| tb/ | benches, bench surroundings, block benches, the ladder's division bench, the code staircase (written by gen_codes_gray.py) |
 | python/, tests/ | INL and DNL extraction and its tests; test inputs in tests/cases/ |
-| signoff/ | configuration, the locked limits, the pending list, the planted fault |
-| doc/ | architecture, datasheet, design review, design failures, figures |
+| signoff/ | configurations, the locked limits, the pending list, the planted faults, the wire-resistance record's configuration |
+| doc/ | architecture, datasheet, ladder layout, crossings, design review, design failures, figures and the scripts that draw them |
