@@ -32,7 +32,7 @@ build/layout/haald_ladder.gds: layout/haald_ladder.tcl
 layout: build/layout/haald_ladder.gds
 
 # the DAC benches simulate Magic's extraction with each unit's fingers joined and the
-# shorted dummies dropped, which runs about five times faster than the 656 fingers
+# shorted dummies dropped, which ran about three times faster than the 656 fingers
 build/extracted/haald_ladder_merged.spice: build/layout/haald_ladder.gds build/xschem/haald_ladder.spice layout/merge_fingers.py
 	signoff extract signoff/ladder.toml haald_ladder
 	python3 layout/merge_fingers.py build/extracted/haald_ladder.spice $@

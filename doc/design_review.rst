@@ -190,7 +190,7 @@ was found and how the revised blocks answer it.
      - blocks dnl, inl once drawn
      - The layout matches each leg's route to its sense point within 0.3 ohm for the MSB
        leg, doubling for each lower bit, with one star point a bus.
-     - the recorded rc run (make wires).
+     - the recorded rc run (make wires), which did not finish (pending row ladder_rc_record); the ladder alone with wire resistance, division bench.
    * - C7
      - The INL and DNL tests passed code that skipped the first or the last step; the
        mirror's comment gave W/L = 80 for a 40/2 um unit.

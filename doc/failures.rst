@@ -127,6 +127,15 @@ ss_cold found no crossover. The first cut was put back in haald_regcas. The rebu
 circuit needs a start-up path that closes the bus loops within a few microseconds and a
 smaller gate-to-well load on VBUSREF before it can land.
 
+Settling bench timed the start-up at ss_cold
+--------------------------------------------
+With the extracted ladder the DAC's DC operating point did not converge at ss_cold, and
+ngspice fell back to a transient operating point. The start-up timer then released the
+fast-charge switch during the bench's first steps, and the settling bench read 4.9 us for
+the second step to code 255 (signoff run, extracted ladder). The bench now holds code 0 for
+30 us before its first clock edge. It then read 263 ns at ss_cold (signoff sim, extracted
+ladder).
+
 Mirror units below saturation
 -----------------------------
 The first mirror's 40/2 um units ran below saturation at V(N1) (gds/Id 2.4 to 4.5 /V), and

@@ -60,7 +60,8 @@ alone: DRC and LVS pass, its row (the MSB leg's division error, at most 0.05 %) 
 0.0005 to 0.0079 %, and its planted fault (the two switches of bit 7 swapped in the array
 plan) is caught by LVS.
 
-The whole run took 33 minutes on 8 cores while four other simulations shared the machine.
+The whole run took 33 minutes on 8 cores while four other simulations shared the machine;
+.ci/run on a fresh clone took 27 minutes.
 Several benches (settling, compliance, loop, open_dump) reach their operating point only
 through ngspice's transient fallback at some corners, which signoff notes. The settling
 bench therefore holds code 0 for 30 us before its first step.
