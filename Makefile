@@ -103,12 +103,14 @@ clean:
 	rm -rf build
 
 # block benches of the leaf cells, by hand at one corner: make blocks CORNER=tt
+# (offset benches always run on the mismatch models at tt_mismatch)
 CORNER ?= tt
 blocks: all
 	@for deck in tb/blocks/*.spice; do \
-	  name=$$(basename $$deck .spice); \
-	  sh tb/run_deck.sh $$deck $(CORNER) build/blocks/$(CORNER)/$$name || exit 1; \
-	  echo "== $$name"; grep -E '^[a-z_0-9]+ += ' build/blocks/$(CORNER)/$$name/run.log; \
+	  name=$$(basename $$deck .spice); corner=$(CORNER); \
+	  case $$name in *_offset) corner=tt_mismatch ;; esac; \
+	  sh tb/run_deck.sh $$deck $$corner build/blocks/$$corner/$$name || exit 1; \
+	  echo "== $$name $$corner"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$corner/$$name/run.log; \
 	done
 
 # each block's shortest bench and the DAC's linearity and settling at the crossings of the

@@ -38,11 +38,15 @@ Cells
        gate leaves VG - 0.1 V 3.2 ns after the on-going gate reaches it, and N1 dips
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
-     - Two-stage Miller OTA (PMOS pair 120/4 um with its wells on the tail, cascoded NMOS
-       mirror, NMOS second stage) driving an NMOS cascode of 48/0.5 um. This is still the
-       first cut: the folded-cascode rebuild planned below met the linearity rows at
-       ff_hot but delayed start-up, and did not land (see the design failures). The
-       inverting input is a pin of its own (SENSE), joined to the bus in haald_core.
+     - Folded-cascode OTA (PMOS pair 300/3 um in weak inversion with its wells on the
+       tail, NMOS folding sinks of 161/30 um, NMOS cascodes, cascoded PMOS load mirror)
+       followed by a PMOS common-source output stage (10/0.5 um) and an NMOS pull-down
+       (100/2 um, 20 uA) whose gate is coupled to the first stage's output through 1 pF,
+       driving an NMOS cascode of 48/0.5 um. The output stage is compensated by 3.75 pF
+       from the output cascode's gate to the folding node of the output branch (cascode
+       compensation). A 1/1 um NMOS from VDD to the folding sinks' gate, with its gate on
+       the other folding node, charges the sinks' gate at power-up. The inverting input is
+       a pin of its own (SENSE), joined to the bus in haald_core.
    * - haald_bias
      - Self-biased bandgap current from diode-connected pnpMPA transistors with start-up;
        VBUSREF is that current in an rppd, filtered to an 8 kHz pole, with an NMOS
@@ -51,7 +55,7 @@ Cells
        flipped-follower buffer with 80 pF of cap_cmim and a class-AB sink, which returns
        the switch drivers' gate charge (see "VG and the
        switch drivers" below). Keep-alive sinks of 1 uA (OUTBUS) and 64 uA (DUMPBUS), bias
-       sinks of 10, 10 and 5 uA, and a 1 kohm rppd bridge from OUTBUS to DUMPBUS.
+       sinks of 10, 10 and 5 uA, and a 10 kohm rppd bridge from OUTBUS to DUMPBUS.
    * - haald_ioutb
      - PMOS from VDD to IOUTB, gate on VSS, for an IOUTB pin left open.
    * - haald_ctrl
@@ -80,11 +84,34 @@ stage whose output is the output cascode's gate. A single folded-cascode stage c
 80 dB here, because an lv NMOS gives a gm/gds of at most about 84 even at L = 8 um, and its
 output could not swing low enough. The output stage supplies both the gain and the range,
 and lets the folded cascode's output sit near mid-supply, where its folding sinks can run
-in strong inversion. It was built with a PMOS common-source output stage (10/0.5 um) and an
+in strong inversion. It is built with a PMOS common-source output stage (10/0.5 um) and an
 NMOS pull-down (100/2 um, 20 uA) whose gate is coupled to the first stage's output through
-1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz. That circuit
-did not land, because in the whole DAC it held both buses near 0.5 V for 17 us after
-power-up (see the design failures). The first cut stays in haald_regcas until it is mended.
+1 pF and biased through 0.5 Mohm, so the stage is class AB above about 0.2 MHz.
+
+Two changes were made after the rebuilt OTA first ran in the whole DAC (see the design
+failures):
+
+* Start-up. The folding sinks' gate (about 75 pF of gate with their 30 um length) is
+  charged by a 3 uA reference, so the sinks came up about 17 us after the supply ramp
+  began; until then both buses sat near 0.5 V, and when the loops closed the pair's tail
+  fell 0.6 V and pulled VBUSREF down through the pair's gate-to-well capacitance. A 1/1 um
+  NMOS from VDD to the sinks' gate, whose gate is the folding node of the input branch,
+  conducts while that node sits near VDD (sinks off) and is off once the sinks hold it at
+  about 0.26 V (its vgs is then below 0 V). The loops now close while VBUSREF's
+  fast-charge switch is still on.
+* Compensation. With 3.75 pF and 5.2 kohm from the gate to the first stage's output (Miller
+  compensation), that output was held to the quiet gate above about 1 MHz, so the output
+  PMOS's source-gate voltage carried the supply ripple, and 50 mV at 1 MHz gave 1.87 uA of
+  output ripple at ss_hot. The 3.75 pF now goes from the gate to the folding node of the
+  output branch (a low-impedance node referred to VSS), whose current reaches the first
+  stage's output through the folding cascode, so the first stage's output follows VDD
+  and the output PMOS's drive does not. Smaller capacitors (2 and 1.5 pF) and a resistor
+  in series took the bus loops below 45 degrees.
+
+The bus bridge between OUTBUS and DUMPBUS is 10 kohm. At code 0 the output cascode carries
+1 uA, and a 1 kohm bridge leaves the path from its gate to OUTBUS a gain of about 0.03, so
+a step to code 0 crept for 392 to 639 ns; 10 kohm keeps the code-0 margin and brought that
+step to 61 to 115 ns.
 
 With a 48/0.5 um cascode from a 0.2 V bus, the gate must reach these voltages (kit model,
 single device, drain at 1.0 V):
@@ -131,10 +158,10 @@ the span.
      - at least 45 degrees at every code, 60 degrees as the target
 
 The rebuilt OTA gave 83 to 88 dB at the gate voltages of codes 0 and 255 and kept at least
-97 mV inside its 80 dB edges at the four corners (regcas_dc block bench of the rebuilt
-circuit, schematic). Two budgets were not met. Its slew was 3 to 7 V/us in the settling
-bench, because a Miller stage slews at its first stage's current over the compensation
-capacitor, and 20 V/us would take about 180 uA per OTA. Its offset was 212 uV sigma (40
+97 mV inside its 80 dB edges at the four corners (regcas_dc block bench, Miller-compensated
+circuit, schematic). Two budgets are not met. Its slew is 4.6 to 8 V/us in the settling
+bench (tt, schematic), because the compensation capacitor is charged by the first stage's
+current, and 20 V/us would take about 180 uA per OTA. Its offset was 212 uV sigma (40
 seeds of a block bench), because a load mirror large enough for 100 uV costs the loop its
 margin. The design review records both.
 

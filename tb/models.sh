@@ -20,12 +20,15 @@ case $1 in
   sf_hot) mos=sf res=typ vdd=1.32 temp=95 ;;
   fs_cold) mos=fs res=typ vdd=1.08 temp=-20 ;;
   fs_hot) mos=fs res=typ vdd=1.32 temp=95 ;;
+
+  # typical with the kit's mismatch models, for seeded samples in a block bench
+  tt_mismatch) mos=tt_mismatch res=typ_mismatch vdd=1.2 temp=27 ;;
   *) echo "unknown corner $1" >&2; exit 1 ;;
 esac
 
 # the kit's diode corners stop at ss and ff
 case $mos in
-  sf|fs) dio=tt ;;
+  sf|fs|*_mismatch) dio=tt ;;
   *) dio=$mos ;;
 esac
 

@@ -376,10 +376,10 @@ C {lab_pin.sym} 320 2010 0 1 {name=l236 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 640 1980 0 0 {name=CW4 model=cparasitic C=50f spiceprefix=X}
 C {lab_pin.sym} 640 1950 0 1 {name=l237 lab=pg}
 C {lab_pin.sym} 640 2010 0 1 {name=l238 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RBR w=1e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 2000 0 0 {name=RBR w=1e-6 l=36e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 1970 0 1 {name=l301 lab=OUTBUS}
 C {lab_pin.sym} 1200 2030 0 1 {name=l302 lab=DUMPBUS}
-T {1 kohm bus bridge: damps the output loop at code 0, where no leg loads OUTBUS, and drains OUTBUS after a step to code 0} 1240 1990 0 0 0.2 0.2 {}
+T {10 kohm bus bridge: damps the output loop at code 0, where no leg loads OUTBUS. 1 kohm cut the loop gain at code 0 thirtyfold, so the output crept for 300 ns after a step to code 0} 1240 1990 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 2000 0 0 {name=CVIN model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 1970 0 1 {name=l303 lab=vin}
 C {lab_pin.sym} 1500 2030 0 1 {name=l304 lab=VSS}

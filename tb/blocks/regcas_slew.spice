@@ -1,4 +1,4 @@
-regcas slew: gate slew with the bus forced 50 mV either side of the reference
+regcas slew: gate slew with the bus forced 100 mV either side of the reference
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -14,7 +14,7 @@ cref vref 0 10p
 xdut vdd 0 vref bus bus out ib haald_regcas
 
 * bus forced through 10 ohm, so the loop is open and the gate swings
-vbus bf 0 pwl(0 0.15 1u 0.15 1.001u 0.25 2u 0.25 2.001u 0.15)
+vbus bf 0 pwl(0 0.1 1u 0.1 1.001u 0.3 2u 0.3 2.001u 0.1)
 rbus bf bus 10
 cbus bus 0 5p
 
