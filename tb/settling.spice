@@ -30,6 +30,10 @@ xdut vdd 0 iref iout ioutb d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n haald
 
 .control
 set num_threads=1
+
+* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
+* outlasts the start-up timer and the reference filter
+optran 1 1 1 100n 40u 0
 save i(vmeas) i(vmdump) v(xdut.xcore.outbus) v(xdut.xcore.dumpbus) v(xdut.xcore.xopen.n1) v(xdut.xcore.vg)
 save v(xdut.xcore.xopen.xregout.gate) v(xdut.xcore.xopen.xmirror.gf)
 op

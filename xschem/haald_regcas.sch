@@ -71,13 +71,13 @@ C {lab_pin.sym} 580 -200 0 0 {name=l38 lab=VREF}
 C {lab_pin.sym} 620 -170 0 1 {name=l39 lab=xo}
 C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=tail}
 T {matched to M1} 640 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=30u w=161u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=30u w=241u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 170 0 1 {name=l41 lab=xd}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
-T {27 uA in strong inversion, L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=161u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {40 uA, above the 37 uA tail so both cascodes keep current in a rising slew; L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=241u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l45 lab=xo}
 C {lab_pin.sym} 280 200 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 320 230 0 1 {name=l47 lab=VSS}
@@ -155,10 +155,10 @@ C {lab_pin.sym} 900 1030 0 1 {name=l92 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=CB3 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 1 {name=l93 lab=vbn3}
 C {lab_pin.sym} 1200 1030 0 1 {name=l94 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=50e-6 l=50e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=54.8e-6 l=54.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 1 {name=l95 lab=gate}
 C {lab_pin.sym} 1500 1030 0 1 {name=l96 lab=xo}
-T {3.75 pF onto the folding node; 2 pF takes the bus loops under 20 degrees} 1540 1040 0 0 0.15 0.15 {}
+T {4.5 pF onto the folding node; 2 pF takes the bus loops under 20 degrees} 1540 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CP1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 1 {name=l99 lab=gate}
 C {lab_pin.sym} 2100 1030 0 1 {name=l100 lab=VSS}
@@ -183,9 +183,9 @@ C {sg13g2_pr/rppd.sym} 3000 600 0 0 {name=RB w=0.5e-6 l=960e-6 model=rppd body=V
 C {lab_pin.sym} 3000 570 0 1 {name=l111 lab=vbn3}
 C {lab_pin.sym} 3000 630 0 1 {name=l112 lab=gn}
 T {0.5 Mohm, holds MN2 at its 20 uA bias at DC} 3040 640 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MSU l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -600 0 0 {name=MSU l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -630 0 1 {name=l113 lab=VDD}
 C {lab_pin.sym} 2080 -600 0 0 {name=l114 lab=xd}
 C {lab_pin.sym} 2120 -570 0 1 {name=l115 lab=vbn}
 C {lab_pin.sym} 2120 -600 0 1 {name=l116 lab=VSS}
-T {start-up: charges the sinks' gate while xd sits near VDD; off (vgs < 0) once the sinks hold xd} 2140 -560 0 0 0.15 0.15 {}
+T {start-up: charges the sinks' gate while xd sits near VDD; long, so its leak at ff_hot stays small} 2140 -560 0 0 0.15 0.15 {}
