@@ -39,12 +39,12 @@ Cells
        4.5 mV. The driver holds no state, so every code has one DC solution.
    * - haald_regcas
      - Folded-cascode OTA (PMOS pair 300/3 um in weak inversion with its wells on the
-       tail, NMOS folding sinks of 161/30 um, NMOS cascodes, cascoded PMOS load mirror)
+       tail, NMOS folding sinks of 241/30 um, NMOS cascodes, cascoded PMOS load mirror)
        followed by a PMOS common-source output stage (10/0.5 um) and an NMOS pull-down
        (100/2 um, 20 uA) whose gate is coupled to the first stage's output through 1 pF,
-       driving an NMOS cascode of 48/0.5 um. The output stage is compensated by 3.75 pF
+       driving an NMOS cascode of 48/0.5 um. The output stage is compensated by 4.5 pF
        from the output cascode's gate to the folding node of the output branch (cascode
-       compensation). A 1/1 um NMOS from VDD to the folding sinks' gate, with its gate on
+       compensation). A 0.5/4 um NMOS from VDD to the folding sinks' gate, with its gate on
        the other folding node, charges the sinks' gate at power-up. The inverting input is
        a pin of its own (SENSE), joined to the bus in haald_core.
    * - haald_bias
@@ -91,22 +91,29 @@ NMOS pull-down (100/2 um, 20 uA) whose gate is coupled to the first stage's outp
 Two changes were made after the rebuilt OTA first ran in the whole DAC (see the design
 failures):
 
-* Start-up. The folding sinks' gate (about 75 pF of gate with their 30 um length) is
+* Start-up. The folding sinks' gate (about 75 pF of gate with their 30 um length, as
+  first built) is
   charged by a 3 uA reference, so the sinks came up about 17 us after the supply ramp
   began; until then both buses sat near 0.5 V, and when the loops closed the pair's tail
-  fell 0.6 V and pulled VBUSREF down through the pair's gate-to-well capacitance. A 1/1 um
+  fell 0.6 V and pulled VBUSREF down through the pair's gate-to-well capacitance. A 0.5/4 um
   NMOS from VDD to the sinks' gate, whose gate is the folding node of the input branch,
-  conducts while that node sits near VDD (sinks off) and is off once the sinks hold it at
-  about 0.26 V (its vgs is then below 0 V). The loops now close while VBUSREF's
-  fast-charge switch is still on.
+  conducts while that node sits near VDD (sinks off) and leaks under 1 nA once the sinks
+  hold it at 0.19 to 0.25 V (operating point of the block at the four corners). The loops
+  now close while VBUSREF's fast-charge switch is still on.
 * Compensation. With 3.75 pF and 5.2 kohm from the gate to the first stage's output (Miller
   compensation), that output was held to the quiet gate above about 1 MHz, so the output
   PMOS's source-gate voltage carried the supply ripple, and 50 mV at 1 MHz gave 1.87 uA of
-  output ripple at ss_hot. The 3.75 pF now goes from the gate to the folding node of the
+  output ripple at ss_hot. The capacitor now goes from the gate to the folding node of the
   output branch (a low-impedance node referred to VSS), whose current reaches the first
   stage's output through the folding cascode, so the first stage's output follows VDD
   and the output PMOS's drive does not. Smaller capacitors (2 and 1.5 pF) and a resistor
   in series took the bus loops below 45 degrees.
+* Folding current. In a rising slew of the gate the compensation current is drawn through
+  the output branch's cascode as well as the input branch's, so both cascodes run at the
+  sink current less the tail current. The sinks were raised from 161/30 um to 241/30 um
+  (44 to 47 uA against a 36 to 37 uA tail at the four corners), and the capacitor from
+  3.75 to 4.5 pF to hold the bus loops' margin. This took the full-scale step at tt from
+  329 to 171 ns (settling bench, extracted ladder).
 
 The bus bridge between OUTBUS and DUMPBUS is 10 kohm. At code 0 the output cascode carries
 1 uA, and a 1 kohm bridge leaves the path from its gate to OUTBUS a gain of about 0.03, so
@@ -157,13 +164,19 @@ the span.
    * - phase margin of each bus loop
      - at least 45 degrees at every code, 60 degrees as the target
 
-The rebuilt OTA gave 83 to 88 dB at the gate voltages of codes 0 and 255 and kept at least
-97 mV inside its 80 dB edges at the four corners (regcas_dc block bench, Miller-compensated
-circuit, schematic). Two budgets are not met. Its slew is 4.6 to 8 V/us in the settling
-bench (tt, schematic), because the compensation capacitor is charged by the first stage's
-current, and 20 V/us would take about 180 uA per OTA. Its offset was 212 uV sigma (40
-seeds of a block bench), because a load mirror large enough for 100 uV costs the loop its
-margin. The design review records both.
+Four budgets are not met by the circuit in the tree. Its DC gain is 65 to 75 dB at the gate
+voltages of codes 0 and 255 over the four corners (regcas_dc block bench, schematic), so
+the output range, whose edges the bench takes at 80 dB, is empty. The Miller-compensated
+circuit with 161/30 um sinks gave 83 to 88 dB and at least 97 mV inside its 80 dB edges;
+the larger sinks that settling needs triple the folded branches' current (about 27 uA
+against 9 uA) and lower their output resistance. A 20/1 um output PMOS gave 1 dB more at
+ff_hot, and a load mirror with twice its length gave less. The linearity rows, which the
+gain serves, are met with DNL of at most 0.143 LSB and INL of at most 0.177 LSB. The slew
+is 3.4 to 7.6 V/us in the settling bench, because the compensation capacitor is charged by
+the first stage's current, and 20 V/us would take about 180 uA per OTA. The offset is
+263 uV sigma (40 seeds of a block bench), with a mean of 395 uV that both OTAs share, because
+a load mirror large enough for 100 uV costs the loop its margin. The design review records
+each.
 
 Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
 about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,

@@ -56,8 +56,159 @@ at most 0.5 %.
 Circuit in this tree
 --------------------
 
-Run with ``make crossings`` on the tree as committed (first-cut regulated cascode, rebuilt
-mirror and VG, 1 kohm bridge):
+Run with ``make crossings`` on the tree as committed (folded-cascode regulated cascode with
+its start-up device and cascode compensation, 10 kohm bridge). The DAC benches run here
+with the ladder's schematic, and the OTA gain column is the block bench's gain at the gate
+voltage of code 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - OTA gain (dB)
+     - VG (V)
+     - Bias supply (uA)
+     - DNL (LSB)
+     - INL (LSB)
+     - Smallest step (LSB)
+     - Overdrive (V)
+     - Mirror error (%)
+     - Settling (ns)
+     - VG recovery (ns)
+   * - ss_cold_hv
+     - 78.1
+     - 0.738
+     - 80
+     - 0.026
+     - 0.040
+     - 0.974
+     - 0.246
+     - 0.049
+     - 119
+     - 136
+   * - ff_hot_lv
+     - 64.7
+     - 0.845
+     - 103
+     - 0.151
+     - 0.166
+     - 0.893
+     - 0.511
+     - 0.092
+     - 180
+     - 135
+   * - ff_cold
+     - 72.9
+     - 0.704
+     - 104
+     - 0.041
+     - 0.054
+     - 0.973
+     - 0.285
+     - 0.014
+     - 112
+     - 93
+   * - ss_hot_bcs
+     - 63.9
+     - 0.947
+     - 96
+     - 0.176
+     - 0.268
+     - 0.900
+     - 0.541
+     - 0.046
+     - 186
+     - 158
+   * - ss_cold_bcs
+     - 69.1
+     - 0.795
+     - 94
+     - 0.096
+     - 0.151
+     - 0.926
+     - 0.308
+     - 0.040
+     - 159
+     - 130
+   * - ff_hot_wcs
+     - 64.1
+     - 0.750
+     - 87
+     - 0.102
+     - 0.136
+     - 0.941
+     - 0.412
+     - 0.019
+     - 238
+     - 155
+   * - ff_cold_wcs
+     - 76.4
+     - 0.649
+     - 85
+     - 0.022
+     - 0.034
+     - 0.982
+     - 0.231
+     - 0.034
+     - 152
+     - 114
+   * - sf_cold
+     - 72.8
+     - 0.741
+     - 89
+     - 0.074
+     - 0.080
+     - 0.926
+     - 0.266
+     - 0.043
+     - 95
+     - 120
+   * - sf_hot
+     - 66.4
+     - 0.864
+     - 91
+     - 0.107
+     - 0.138
+     - 0.919
+     - 0.474
+     - 0.005
+     - 217
+     - 151
+   * - fs_cold
+     - 74.1
+     - 0.696
+     - 86
+     - 0.043
+     - 0.063
+     - 0.975
+     - 0.272
+     - 0.053
+     - 116
+     - 129
+   * - fs_hot
+     - 69.0
+     - 0.819
+     - 92
+     - 0.101
+     - 0.090
+     - 0.936
+     - 0.466
+     - 0.050
+     - 216
+     - 150
+
+Every crossing meets DNL, INL, the smallest step, the overdrive and the mirror's ratio
+error. Settling misses 200 ns at the three hot crossings with fast NMOS or worst-case
+passives (ff_hot_wcs 238 ns, sf_hot 217 ns, fs_hot 216 ns), as it does at ss_hot, and is
+listed on the pending list with the settling row. The OTA's gain is 64 to 78 dB, below the
+plan's 80 dB (see the design failures), and VG recovers in 93 to 158 ns, against the
+plan's 80 ns.
+
+First-cut regulated cascode
+---------------------------
+
+The same run on the first-cut regulated cascode (two-stage Miller OTA, rebuilt mirror and
+VG, 1 kohm bridge), which was in the tree before this circuit:
 
 .. list-table::
    :header-rows: 1
@@ -200,15 +351,15 @@ at ff_hot_lv, ff_hot_wcs, ss_hot_bcs, sf_hot and fs_hot), and there the linearit
 fail as they do at ff_hot: DNL 1.24 LSB and INL 1.63 LSB at ff_hot_lv, 1.50 and 2.28 LSB at
 sf_hot, where the smallest step is -0.015 LSB, and INL 0.63 LSB at ss_hot_bcs. Settling
 misses at every crossing (255 to 796 ns). The overdrive, the mirror's ratio error and VG
-stay inside their limits everywhere. These misses have the same cause as the pending dnl,
-inl, monotonic_nominal and settling rows, and the rebuilt regulated cascode (below) is the
-fix that did not land yet.
+stay inside their limits everywhere. These misses have the same cause as the first cut's
+misses of the dnl, inl, monotonic_nominal and settling rows at ff_hot.
 
-Rebuilt regulated cascode
--------------------------
+Miller-compensated folded cascode
+---------------------------------
 
-The same run on the rebuilt regulated cascode (folded cascode with a class-AB output stage,
-10 kohm bridge), which did not land because it delayed start-up (see the design failures).
+The same run on the folded-cascode regulated cascode as first built (Miller compensation,
+161/30 um sinks, no start-up device, 10 kohm bridge), which did not land because it delayed
+start-up (see the design failures).
 Its OTA gain column is the block bench's gain at the gate voltage of code 0:
 
 .. list-table::
@@ -347,5 +498,5 @@ Its OTA gain column is the block bench's gain at the gate voltage of code 0:
      - 234
      - 144
 
-With the rebuilt OTA every crossing meets DNL, INL and the smallest step, and settling
-ranges from 142 to 281 ns.
+With that OTA every crossing meets DNL, INL and the smallest step, and settling ranges
+from 142 to 281 ns.

@@ -79,9 +79,9 @@ Pins
 Characteristics
 ---------------
 
-Figures from ``signoff run signoff/haald.toml`` at tt, ss_cold, ss_hot and ff_hot, with the
-extracted ladder and every other cell from its schematic (see the README for the run and
-the pending list for what is not met).
+Figures from ``signoff sim signoff/haald.toml`` at tt, ss_cold, ss_hot and ff_hot, one bench
+at one corner, with the extracted ladder and every other cell from its schematic (see the
+README for the runs and the pending list for what is not met).
 
 .. list-table::
    :header-rows: 1
@@ -91,44 +91,44 @@ the pending list for what is not met).
      - Range over corners
      - Bench
    * - Full scale, code 255
-     - 512.5 uA
-     - 508.0 to 512.7 uA
+     - 512.0 uA
+     - 505.4 to 514.6 uA
      - function
    * - Zero-code current
-     - 1.10 uA
-     - 0.90 to 4.92 uA
+     - 1.01 uA
+     - 0.87 to 1.20 uA
      - linearity
    * - DNL, INL (nominal)
-     - 0.072, 0.092 LSB
-     - up to 1.55, 2.02 LSB (ff_hot)
+     - 0.051, 0.074 LSB
+     - up to 0.143, 0.177 LSB
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
-     - 0.551 LSB
+     - 0.166 LSB
      -
      - linearity
    * - Full-scale settling to 0.5 LSB
-     - 139 to 289 ns
-     - up to 667 ns (ss_hot)
+     - 62 to 171 ns
+     - up to 300 ns (ss_hot)
      - settling
    * - Output ripple, 50 mV at 1 MHz on VDD
-     - 0.36 uA
-     - 0.35 to 0.70 uA
+     - 0.44 uA
+     - 0.36 to 0.60 uA
      - ripple
    * - Full-scale change, IOUT 0.5 to 1.0 V
-     - 0.009 LSB
-     - up to 0.18 LSB
+     - 0.004 LSB
+     - up to 0.010 LSB
      - compliance
    * - Supply current at code 128, without reference and output
-     - 0.319 mA
-     -
+     - 0.431 mA
+     - 0.359 to 0.511 mA
      - supply
    * - Start-up after a 10 us supply ramp
-     - 4.0 us
-     - up to 7.4 us
+     - 5.9 us
+     - up to 9.8 us
      - startup
    * - VG, V(N1), V_L at code 255
      - 0.762 V, 0.115 V, 86 mV
-     - 0.739 to 0.847 V, 0.094 to 0.118 V, 86 to 103 mV
+     - 0.739 to 0.847 V, 0.094 to 0.115 V, 86 to 103 mV
      - linearity
 
 Figures

@@ -104,8 +104,8 @@ Second review
      - Code 0: with no leg on OUTBUS the bus pole sits at gm(1 uA)/C_bus, under the
        output loop's crossover. Simulated at tt: 9.9 degrees of margin at code 0.
      - blocks stability_output
-     - 1 kohm rppd bridge between OUTBUS and DUMPBUS in haald_bias. Margin at code 0 is
-       then 86.7 degrees at tt.
+     - rppd bridge between OUTBUS and DUMPBUS in haald_bias, first 1 kohm (86.7 degrees
+       at code 0 at tt), now 10 kohm (see R15).
      - loop bench, codes 0 and 1.
    * - 3
      - The settling bench could pass a microsecond tail from the mirror's gate filter if
@@ -279,9 +279,9 @@ AC-coupled pull-down, the VG buffer's class-AB sink and the weak-inversion mirro
 by a reviewer with only the specification and the plan. The reviewer ran single kit
 devices and behavioural OTA models in ngspice, and no folded-cascode OTA, mismatch run or
 extracted netlist. Figures marked "estimate" below are hand calculations. The rebuilt
-regulated cascode then failed the start-up row in the whole DAC and did not land, so R15 to
-R18, R20 and R21 stand for that circuit, and the first cut in this tree is covered by the
-cases of the first review.
+regulated cascode first failed the start-up row in the whole DAC and was mended afterwards
+(see the next section), so the figures given for it below come from the circuit named in
+each case.
 
 .. list-table::
    :header-rows: 1
@@ -298,9 +298,8 @@ cases of the first review.
        each mV of bus difference is 1 uA of output. A behavioural OTA of 10 MHz settled
        this step in 433 to 585 ns.
      - blocking (settling)
-     - With the rebuilt OTA, a 10 kohm bridge settled the step in 61 ns at tt and
-       115 ns at ss_hot, with 68.6 degrees on the output loop at tt. Neither landed (see
-       the design failures), so the first cut keeps its 1 kohm bridge.
+     - A 10 kohm bridge. With the Miller-compensated OTA it settled the step in 61 ns
+       at tt and 115 ns at ss_hot, with 68.6 degrees on the output loop at tt.
      - settling at every corner, which judges each step on its own.
    * - R16
      - 20 V/us cannot be had within 100 uA per OTA (estimate: a Miller stage slews at
@@ -310,22 +309,25 @@ cases of the first review.
        than by slew.
      - major
      - Doubling the first stage's currents was tried and reverted (DNL rose to 0.71 LSB
-       at ss_cold). Slew 3 to 7 V/us as built, recorded as not met.
+       at ss_cold). Slew 3.4 to 7.6 V/us as built (settling bench), recorded as not met.
      - settling and supply rows.
    * - R17
      - 0.1 mV of offset per OTA needs about 3,900 um2 of folding sink each with a
        weak-inversion pair (estimate), and the pair's gate loads the bus. At 0.2 mV per
        OTA the OTAs alone give about 0.31 LSB sigma of DNL at code 128.
      - major (monotonic)
-     - Weak-inversion pair kept. As built 212 uV sigma (40-seed block run), not met.
+     - Weak-inversion pair kept. 212 uV sigma with 161/30 um sinks and 263 uV
+       with 241/30 um sinks (40-seed block runs), not met.
      - monotonic and inl_mismatch over 30 seeds, which print the bus difference at
        codes 0 and 255.
    * - R18
      - The output stage alone gives 17 to 24 dB (simulated single stage), so the folded
        cascode must supply about 60 dB at ff_hot.
      - major
-     - None needed as built: the whole OTA gives 83 to 88 dB at codes 0 and 255 at the
-       four corners.
+     - The Miller-compensated OTA gave 83 to 88 dB at codes 0 and 255 at the four
+       corners. The circuit in the tree gives 65 to 75 dB, because its larger sinks
+       triple the folded branches' current; the budget is not met, and the linearity
+       rows are met with DNL of at most 0.143 LSB.
      - regcas_dc block bench at every corner and crossing.
    * - R19
      - Eight mirror units give 0.62 to 1.29 mS at V(N1) = 0.10 V (simulated), against
@@ -333,14 +335,14 @@ cases of the first review.
        whatever the W/L.
      - major (ripple)
      - The allocation is dropped and the ripple row is judged directly. It is met at
-       every corner (0.39 to 0.73 uA at 1 MHz).
+       every corner (0.36 to 0.60 uA at 1 MHz).
      - ripple at every corner.
    * - R20
      - After a 20 us rail of the first stage's output the AC-coupled pull-down starts
        165 mV below its bias and takes about 0.9 us to recover (simulated open loop). A
        normal step's slew lasts under 5 % of that time constant.
      - minor
-     - None. Start-up (3.9 to 7.4 us) and steps after a 10 us hold are judged as built.
+     - None. Start-up (5.1 to 9.8 us) and steps after a 10 us hold are judged as built.
      - startup and settling. A step right after a forced rail is not simulated.
    * - R21
      - The coupling capacitor carries VDD into the cascode gate (0.22 to 0.35 mS at
@@ -366,3 +368,66 @@ cases of the first review.
      - minor
      - The datasheet states that IOUTB is tied to VDD or left open.
      - open_dump at codes 1, 128 and 255. Code 0 at ss_cold is not simulated.
+
+Review of the mended regulated cascode
+--------------------------------------
+
+The plan with the start-up device, the cascode compensation and the 10 kohm bridge was read
+by a reviewer with only the specification and the plan. The reviewer ran single kit
+devices and sketches built around the plan's sizes with assumed folding cascodes, tail and
+wiring (no project schematic, bench, mismatch run or extracted netlist), so the sketch
+figures give direction and order of magnitude. The dispositions were then run on the
+circuit in the tree with the extracted ladder.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R25
+     - The compensation capacitor closes a loop inside the OTA (gate, capacitor, folding
+       node, folding cascode, first stage's output, output stage) that no loop probe
+       opens. In the sketch its margin was 36.7 to 50.6 degrees at 73 to 120 MHz, and the
+       first stage's drive to the gate peaked 7.6 to 15.7 times above the 1/(sC) line at
+       87 to 166 MHz.
+     - major
+     - The suggested 0.5 pF from the first stage's output to VDD took the dump loop at
+       ff_hot to 41.8 degrees and settling at ss_hot to 368 ns, so it was not used. The
+       capacitor is 4.5 pF and the sinks carry 44 to 47 uA, which raise the folding node's
+       pole. The local loop has no probe of its own.
+     - Bus loops at every corner (loop bench); settling waveforms at tt show the step's
+       ringing decaying within 300 ns. A probe of the local loop and a gain margin scan of
+       every 0 dB crossing are not built (pending row regcas_local_loop).
+   * - R26
+     - In a rising slew of the gate both folding cascodes run at the sink current less
+       the tail current. In the sketch, settling grew from 32 to 101 ns at tt as the sink
+       current fell from 1.3 to 0.8 times the tail.
+     - major (settling)
+     - Sinks of 241/30 um, 44 to 47 uA against a 36 to 37 uA tail (1.18 to 1.29 times).
+       Sinks of 1.5 times the tail took the dump loop at ff_hot to 44.0 degrees and
+       settling at ss_hot to 358 ns.
+     - settling at every corner. The peaks of the folding nodes are not printed.
+   * - R27
+     - The 1/1 um start-up device is not off at tt and ff_hot: with the sinks' gate at 0.21
+       to 0.25 V it leaks 8 to 26 nA at ff_hot (single device).
+     - minor
+     - The device is 0.5/4 um. At the four corners it carries 0.4 fA to 0.95 nA at codes 0
+       and 255 (operating point of the block with a 588 ohm ladder load), under 0.03 % of
+       the 3 uA sink reference. Start-up at ss_cold became 9.8 us.
+     - startup at every corner. The block bench does not print the device's current; the
+       figures above come from a deck in the run folder.
+   * - R28
+     - With 10 kohm the step from 255 to 1 is the slow case: 420 to 492 ns in a sketch
+       with behavioural OTAs, against 58 to 100 ns to code 0.
+     - minor
+     - None. The settling row is judged on full-scale steps.
+     - Not covered. The settling bench steps 0, 255, 0, 255 only, and a step to code 1 is
+       not simulated.
+
+The reviewer found the supply path sound (by hand estimate the ripple would fall to about
+0.3 uA; the ripple bench read 0.60 uA at ss_hot), the start-up device's supply coupling
+negligible, and the code-0 error through the bridge ten times smaller than at 1 kohm.

@@ -27,7 +27,9 @@ At code 0 no leg is on OUTBUS, so the bus is loaded only by the 1 uA cascode and
 capacitance, and the bus pole falls under the loop's crossover: 9.9 degrees of margin at
 tt (loop bench). A 1 kohm rppd bridge between OUTBUS and DUMPBUS in haald_bias loads the
 bus at every code and carries almost nothing at equal bus voltages. The margin at code 0
-is now 86.7 degrees.
+became 86.7 degrees. The bridge was later raised to 10 kohm (see the creep after a step to
+code 0 below); the code-0 margins are now 63.0 to 70.7 degrees on the output loop and 50.5
+to 57.7 degrees on the dump loop (loop bench, extracted ladder).
 
 VDD coupled into VBUSREF through the OTA input wells
 ----------------------------------------------------
@@ -116,16 +118,47 @@ Rebuilt regulated cascode delayed start-up
 With the rebuilt OTA (10 kohm bridge, new mirror and VG sink, extracted ladder), the whole
 DAC met DNL, INL and the smallest step at all four corners (0.136 LSB, 0.104 LSB and
 0.958 LSB at ff_hot), but failed four rows that the first cut meets (signoff run,
-extracted ladder). Start-up took 34.8 to 55.4 us against 20 us: both buses sat near 0.5 V
-until about 17 us after the supply ramp began, and when the loops closed the input pair's
-tail fell from 1.0 to 0.5 V and pulled VBUSREF 13 mV low through the pair's gate-to-well
-capacitance (two 300/3 um pairs on VBUSREF), just before the fast-charge switch opened, so
-VBUSREF recovered through its 20 us filter (startup bench at tt, waveform). Ripple at 1 MHz
-read 1.87 uA at ss_hot against 1.0 uA, the compliance bench at tt read 154 LSB from an
-operating point that converged only by the transient fallback, and the loop bench at
-ss_cold found no crossover. The first cut was put back in haald_regcas. The rebuilt
-circuit needs a start-up path that closes the bus loops within a few microseconds and a
-smaller gate-to-well load on VBUSREF before it can land.
+extracted ladder). Start-up took 34.8 to 55.4 us against 20 us. The folding sinks' gate
+carries about 75 pF (two 161/30 um sinks) and was charged by a 3 uA reference, so both
+buses sat near 0.5 V until about 17 us after the supply ramp began. When the loops closed,
+the input pair's tail fell from 1.18 to 0.50 V and pulled the reference node 80 mV low
+through the pair's gate-to-well capacitance, and the fast-charge switch opened before the
+node had recovered, so VBUSREF settled through its 20 us filter (startup bench at tt,
+waveform). A 1/1 um NMOS from VDD to the sinks' gate, driven by the input branch's folding
+node, now charges that gate while the sinks are off. Start-up became 4.6 us at tt and
+4.9 to 7.6 us at the other corners (startup bench, extracted ladder), and the compliance
+bench at tt converged to 0.00075 LSB. The device was later lengthened to 0.5/4 um to cut
+its leak at ff_hot (see the design review), which gives 9.8 us at ss_cold.
+
+Supply ripple through the Miller capacitor
+------------------------------------------
+With start-up mended, the rebuilt OTA still read 1.87 uA of ripple at 1 MHz and 1.41 uA at
+10 MHz at ss_hot (ripple bench, extracted ladder). The 3.75 pF Miller capacitor held the
+first stage's output to the quiet cascode gate, so that output carried only half of the
+50 mV supply sine and the output PMOS's source-gate voltage carried the rest (24.5 mV at
+the first stage's output, 4.3 mV on the cascode gate, 3.0 mV on OUTBUS). Four changes were
+run at ss_hot:
+
+#. The pull-down's coupling capacitor removed: 3.41 uA, worse, so the coupling stays.
+#. The Miller capacitor split, half onto the output branch's folding node: 1.30 uA, and
+   the dump loop at tt fell to 44.2 degrees.
+#. The whole capacitor onto the folding node in series with the 5.2 kohm resistor: the bus
+   loops lost their margin (below 0 degrees at tt).
+#. The whole capacitor onto the folding node (cascode compensation): 0.77 uA at 1 MHz and
+   0.61 uA at 10 MHz, with 48.2 to 72.8 degrees on the bus loops.
+
+The fourth was kept. Smaller capacitors onto the folding node (2 and 1.5 pF) took the bus
+loops below 20 degrees at tt.
+
+Operating point lost at ss_cold
+-------------------------------
+With cascode compensation the loop bench at ss_cold read a loop gain of -56 dB at code
+128, because the operating points at codes 128 and 255 failed gmin and source stepping and
+ngspice's transient fallback stopped after its default 10 us, before the start-up timer and
+VBUSREF's filter had settled (OUTBUS at 0.33 V, DUMPBUS at 0.18 V). The DC equations are
+those of the Miller-compensated circuit, whose operating point had converged, so the
+failure is numerical. Every bench that starts from an operating point now sets the
+fallback to 40 us, which gave OUTBUS and DUMPBUS within 0.2 mV of VBUSREF at both codes.
 
 Settling bench timed the start-up at ss_cold
 --------------------------------------------
@@ -172,15 +205,31 @@ The built sink copies OGATE through a small follower and 0.3 pF onto a 2 x 4/0.5
 VG. In the block bench VG is back within 2.5 mV in 75 to 78 ns at every corner. In the whole
 DAC the recovery follows the buses, because the ladder's 76 pF of gate capacitance couples
 VG to the channel (see settling below).
+With the regulated cascode in the tree the drivers pull VG down 22 to 55 mV in a
+full-scale step, and VG is back within 2.5 mV after 104 to 132 ns at tt and 98 to 195 ns
+over the four corners (settling bench, extracted ladder), so the 80 ns target of the
+design review's case C2 is not met.
 
 Regulated cascode offset
 ------------------------
 The offset budget of 0.1 mV sigma per OTA was not met. A 40-seed run of the block
-(tb/blocks/regcas_offset.spice) gave 212 uV, and a
+(tb/blocks/regcas_offset.spice) gave 212 uV (263 uV with the later 241/30 um sinks), and a
 Pelgrom estimate from the kit's constants 187 uV, most of it from the PMOS load mirror.
 Load mirrors large enough for 100 uV (30/7.5 um) put a pole near 2.5 MHz and cost the loop
 its margin (39 to 47 degrees), so speed and margin were kept. The monotonic row, judged on
 30 seeds, decides whether the offset is small enough.
+
+Regulated cascode gain below 80 dB
+----------------------------------
+With the folding sinks raised to 241/30 um for settling, the regcas_dc block bench read 65
+to 75 dB at the gate voltages of codes 0 and 255 over the four corners, against the plan's
+80 dB, and the output range it takes at the 80 dB edges came out empty. The folded
+branches now carry about 27 uA instead of 9 uA, which lowers their output resistance.
+Two changes were run at ff_hot, the lowest corner: a 20/1 um output PMOS in place of
+10/0.5 um gave 66.2 to 69.7 dB (1 dB more), and the load mirror at twice its length with
+longer load cascodes gave 64.7 to 66.0 dB. Neither was kept. The linearity rows, which
+the gain serves, are met at every corner (DNL at most 0.143 LSB, INL at most 0.177 LSB,
+linearity bench, extracted ladder).
 
 Full-scale settling misses 200 ns
 ---------------------------------
@@ -198,12 +247,21 @@ bench:
    183 ns at tt and 275 ns at ss_hot, but DNL rose to 0.71 LSB at ss_cold, so it was
    reverted to the fourth attempt. With the fourth attempt and the extracted ladder the
    signoff run read 195 ns at tt, 193 ns at ff_hot and 321 ns at ss_hot.
+#. Cascode compensation of 3.75 pF with the start-up device (both above): 329 ns at tt,
+   338 ns at ss_cold, 341 ns at ss_hot and 275 ns at ff_hot. The step to code 255 rang at
+   about 10 MHz for 200 ns with the output swinging 200 uA (tt waveform). During the
+   gate's rising slew the compensation current is drawn through the output branch's
+   cascode as well, and the sinks carried less than the 37 uA tail, so both folding
+   cascodes could nearly cut off (design review, R26). Larger sinks removed the ringing.
+#. Folding sinks of 241/30 um (44 to 47 uA over the corners, operating point of the block)
+   with 4.5 pF: 171 ns at tt, 139 ns at
+   ss_cold, 170 ns at ff_hot and 300 ns at ss_hot, with 50.5 degrees on the dump loop at
+   ff_hot. Sinks of 290/30 um, about 1.5 times the tail, took the dump loop at ff_hot to 44.0
+   degrees and settling to 219 ns at tt and 358 ns at ss_hot; 0.5 pF from the first
+   stage's output to VDD on top gave 41.8 degrees and 368 ns at ss_hot; and 241 um sinks
+   with 3.75 pF gave 44.3 degrees at ff_hot. A 0.7 pF coupling capacitor in the
+   pull-down, with 3.75 pF, gave 287 ns at tt.
 
-In the step to code 255 the tail is set by DUMPBUS. The dump cascode falls
-from 575 to 66 uA, DUMPBUS jumps about 50 mV, and its loop then settles with a time
-constant of about 50 ns (ss_hot waveform, with the doubled currents). The output error
-tracks the bus difference at about 1.4 uA per mV, so the output is within 0.5 LSB only when DUMPBUS is back within about 0.7 mV. A
-faster dump loop needs more crossover than the present margin at code 0 allows.
+The sixth and seventh attempts ran with the extracted ladder. The seventh is the circuit in
+the tree, and ss_hot stays above 200 ns.
 
-The tree keeps the first cut's regulated cascode with the new mirror and VG sink, whose
-figures are in the README's results table.

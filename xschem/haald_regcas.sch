@@ -76,7 +76,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l41 lab=xd}
 C {lab_pin.sym} -20 200 0 0 {name=l42 lab=vbn}
 C {lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
-T {40 uA, above the 37 uA tail so both cascodes keep current in a rising slew; L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
+T {45 uA, above the 37 uA tail so both cascodes keep current in a rising slew; L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=241u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 170 0 1 {name=l45 lab=xo}
 C {lab_pin.sym} 280 200 0 0 {name=l46 lab=vbn}

@@ -16,68 +16,65 @@ divides its current in two by symmetry rather than by the device model.
                                   |  GO/GD[7:0]        64 uA keep-alive   [haald_ioutb] PMOS from VDD
  D[7:0],CLK,RST_N -->[haald_ctrl]-->[haald_swdrv] x8  (rail = VG)
                         [haald_bias] --> VG (replica servo, class-AB buffer), VBUSREF 0.2 V (filtered),
-                                         keep-alive sinks, 1 kohm bus bridge, OTA biases, start-up
+                                         keep-alive sinks, 10 kohm bus bridge, OTA biases, start-up
 ```
 
 ## Results
 
-Every figure below comes from `signoff run signoff/haald.toml` on this tree, at the four
-corners tt (1.2 V, 27 C), ss_cold (1.08 V, -20 C), ss_hot (1.08 V, 95 C) and ff_hot
-(1.32 V, 95 C). The ladder is the extracted layout with its wiring capacitance (Magic's
-extraction with each unit's fingers joined, see the page "Ladder layout"); every other cell
-is its schematic. The bench that made each figure is named; "worst" is over the four
-corners.
+Every figure below comes from `signoff sim signoff/haald.toml BENCH --corner CORNER`, one
+bench at one corner, on this tree, at the four corners tt (1.2 V, 27 C), ss_cold (1.08 V,
+-20 C), ss_hot (1.08 V, 95 C) and ff_hot (1.32 V, 95 C); `signoff run` in CI makes the same
+runs. The ladder is the extracted layout with its wiring capacitance (Magic's extraction
+with each unit's fingers joined, see the page "Ladder layout"); every other cell is its
+schematic. The bench that made each figure is named; "worst" is over the four corners.
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| DNL, nominal | 0.8 LSB | 0.072 | 1.553 (ff_hot) | linearity | missed at ff_hot, pending |
-| INL, nominal | 1.0 LSB | 0.092 | 2.017 (ff_hot) | linearity | missed at ff_hot, pending |
-| Smallest step, 30 mismatch seeds | 0 LSB | 0.551 | 0.551 (tt) | linearity | met |
-| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 1.153 | 1.153 (tt) | linearity | missed, stretch |
-| Full-scale settling | 200 ns | 139 to 289 | 667 (ss_hot) | settling | missed, pending |
-| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.363 | 0.699 (ss_hot) | ripple | met |
-| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.280 | 0.526 (ss_hot) | ripple | met |
-| Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.009 | 0.179 (ff_hot) | compliance | met |
-| Supply current, code 128 | 0.5 mA | 0.319 | (tt only) | supply | met |
-| Full scale at tt | 499.8 to 520.2 uA | 512.5 | (tt only) | function | met |
-| Full scale | 484.5 to 535.5 uA | 512.5 | 508.0 (ss_hot) | function | met |
-| Output loop phase margin | 45 deg | 57.1 | 57.1 (tt) | loop | met |
-| Dump loop phase margin | 45 deg | 45.8 | 45.8 (tt) | loop | met |
-| Start-up | 20 us | 4.0 | 7.4 (ss_cold) | startup | met |
-| Smallest step, nominal (project row) | 0 LSB | 0.928 | -0.089 (ff_hot) | linearity | missed at ff_hot, pending |
-| Ladder overdrive (project row) | 0.2 V | 0.341 | 0.248 (ss_cold) | linearity | met |
-| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.269 (ss_hot) | linearity | met |
-| IOUTB open against tied (project row) | 0.5 LSB | 0.001 | 0.011 (ff_hot) | open_dump | met |
-| Mirror servo margin (project row) | 45 deg | 72.1 | 67.7 (ss_cold) | loop | met |
+| DNL, nominal | 0.8 LSB | 0.051 | 0.143 (ff_hot) | linearity | met |
+| INL, nominal | 1.0 LSB | 0.074 | 0.177 (ss_hot) | linearity | met |
+| Smallest step, 30 mismatch seeds | 0 LSB | 0.166 | 0.166 (tt) | linearity | met |
+| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 2.030 | 2.030 (tt) | linearity | missed, stretch |
+| Full-scale settling | 200 ns | 62 to 171 | 300 (ss_hot) | settling | missed at ss_hot, pending |
+| Ripple, 50 mV at 1 MHz | 1.0 uA | 0.437 | 0.600 (ss_hot) | ripple | met |
+| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.345 | 0.476 (ss_hot) | ripple | met |
+| Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.004 | 0.010 (ss_hot) | compliance | met |
+| Supply current, code 128 | 0.5 mA | 0.431 | (tt only) | supply | met |
+| Full scale at tt | 499.8 to 520.2 uA | 512.0 | (tt only) | function | met |
+| Full scale | 484.5 to 535.5 uA | 512.0 | 505.4 (ss_hot) | function | met |
+| Output loop phase margin | 45 deg | 61.2 | 58.5 (ff_hot) | loop | met |
+| Dump loop phase margin | 45 deg | 53.9 | 50.5 (ff_hot) | loop | met |
+| Start-up | 20 us | 5.9 | 9.8 (ss_cold) | startup | met |
+| Smallest step, nominal (project row) | 0 LSB | 0.964 | 0.897 (ff_hot) | linearity | met |
+| Ladder overdrive (project row) | 0.2 V | 0.341 | 0.247 (ss_cold) | linearity | met |
+| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.265 (ss_hot) | linearity | met |
+| IOUTB open against tied (project row) | 0.5 LSB | 0.0004 | 0.0023 (ss_cold) | open_dump | met |
+| Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
-| VG buffer margin (project row) | 45 deg | 86.9 | 84.3 (ss_cold) | loop | met |
+| VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
 | Model against transistors | 0.25 LSB | | | model | not built, pending |
 | Register bench, reset, flow, slack | | | | logic, flow | not built, pending |
 
-The planted circuit fault (the bus reference's fast-charge switch gate left on VSS) is
-caught by the startup row. `signoff run signoff/ladder.toml` signs off the drawn ladder
-alone: DRC and LVS pass, its row (the MSB leg's division error, at most 0.05 %) reads
-0.0005 to 0.0079 %, and its planted fault (the two switches of bit 7 swapped in the array
-plan) is caught by LVS.
+The supply row is judged at tt only; the same bench reads 0.359 mA at ss_cold, 0.361 mA at
+ss_hot and 0.511 mA at ff_hot. The planted circuit fault (the bus reference's fast-charge
+switch gate left on VSS) is caught by the startup row. `signoff run signoff/ladder.toml`
+signs off the drawn ladder alone: DRC and LVS pass, its row (the MSB leg's division error,
+at most 0.05 %) reads 0.0005 to 0.0079 %, and its planted fault (the two switches of bit 7
+swapped in the array plan) is caught by LVS.
 
-The whole run took 33 minutes on 8 cores while four other simulations shared the machine;
-.ci/run on a fresh clone took 27 minutes.
-Several benches (settling, compliance, loop, open_dump) reach their operating point only
-through ngspice's transient fallback at some corners, which signoff notes. The settling
-bench therefore holds code 0 for 30 us before its first step.
+At ss_cold the DAC's DC operating point fails gmin and source stepping at some codes, and
+ngspice then runs a transient operating point, which every bench sets to 40 us so that the
+start-up timer and the reference filter have settled. The settling bench also holds code 0
+for 30 us before its first step.
 
-In the 30 mismatch seeds at tt the bus difference ranges from -0.30 to +0.60 mV at code 0
-and from -0.47 to +0.47 mV at code 255, and INL follows it (1.15 LSB at +0.60 mV, 0.08 LSB
-at +0.11 mV). The two OTAs' offsets set the stretch row, as the design review's case C4
-says.
+In the 30 mismatch seeds at tt (`signoff sim signoff/haald.toml linearity --corner tt`)
+the bus difference ranges from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at
+code 255 (sigma 0.39 mV at both), and INL from 0.15 to 2.03 LSB. The two OTAs' offsets
+(263 uV sigma each in the regulated cascode's block bench) set the stretch row, as the
+design review's case C4 says; the first-cut OTA gave at most 1.15 LSB over the same
+seeds.
 
 Two records run outside CI. The crossings of the specification's ranges are in the page
-"Crossings": the first-cut regulated cascode misses linearity at the fast, hot crossings
-and settling at all of them. The linearity record with the ladder's wire resistance (`make
-wires`) did not finish: one run on Magic's resistance-extracted ladder went past two hours.
-The ladder alone with wire resistance moves the MSB leg's division by 0.0033 % of I(N1) at
-tt (about 0.01 LSB; 0.0017 to 0.0107 % over the corners against 0.0005 to 0.0079 % with
-capacitance only, `signoff sim signoff/ladder.toml division -D wires=rc`).
+"Crossings". WIRES_PARAGRAPH
 
 ### Bus offset sensitivity
 
