@@ -205,6 +205,7 @@ The built sink copies OGATE through a small follower and 0.3 pF onto a 2 x 4/0.5
 VG. In the block bench VG is back within 2.5 mV in 75 to 78 ns at every corner. In the whole
 DAC the recovery follows the buses, because the ladder's 76 pF of gate capacitance couples
 VG to the channel (see settling below).
+
 With the regulated cascode in the tree the drivers pull VG down 22 to 55 mV in a
 full-scale step, and VG is back within 2.5 mV after 104 to 132 ns at tt and 98 to 195 ns
 over the four corners (settling bench, extracted ladder), so the 80 ns target of the
