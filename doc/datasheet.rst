@@ -136,10 +136,10 @@ Figures
 
 .. image:: linearity.png
 
-INL and DNL at tt from the linearity bench on the schematic of the first circuit, before
-the mirror and VG were rebuilt and the ladder was drawn (``make plots``).
+INL and DNL at tt from the linearity bench on the schematic, the ladder's included
+(``make plots``, which needs matplotlib).
 
 .. image:: settling.png
 
-Output current after the full-scale steps at tt from the settling bench on the schematic of
-the first circuit (``make plots``); the grey lines are the 0.5 LSB band.
+Output current after the full-scale steps at tt from the settling bench on the schematic,
+the ladder's included (``make plots``); the grey lines are the 0.5 LSB band.
