@@ -91,23 +91,9 @@ wires: all
 	done
 	@$(MAKE) --no-print-directory wires-record
 
-# the table alone, from runs already in WIRES_OUT; a missing run or figure stops it
+# the table alone, from runs already in WIRES_OUT
 wires-record:
-	@for corner in $(WIRE_CORNERS); do \
-	  awk -F, -v corner=$$corner 'FNR == 1 {file++} $$2 == corner {value[file, $$1] = $$3; netlist[file] = $$5} \
-	    END {for (file = 1; file <= 2; file++) for (row = 1; row <= 2; row++) \
-	      if (value[file, row == 1 ? "dnl" : "inl"] !~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/) exit 1; \
-	      printf "%-8s %7.3f %7.3f %7.3f %7.3f   %s | %s\n", corner, value[1, "dnl"], value[1, "inl"], \
-	        value[2, "dnl"], value[2, "inl"], netlist[1], netlist[2]}' \
-	    $(WIRES_OUT)/c/$$corner/spec/values.csv $(WIRES_OUT)/rc/$$corner/spec/values.csv \
-	    || { echo "wires-record: no DNL or INL at $$corner in $(WIRES_OUT)/c or $(WIRES_OUT)/rc" >&2; exit 1; }; \
-	done > $(WIRES_OUT)/record.rows
-	@{ echo "corner     dnl_c   inl_c  dnl_rc  inl_rc  (LSB)   netlists (c | rc)"; cat $(WIRES_OUT)/record.rows; \
-	  echo "signoff sim signoff/records/haald_wires.toml linearity, runs in $(WIRES_OUT)/c/CORNER and $(WIRES_OUT)/rc/CORNER;"; \
-	  echo "the ladder is Magic's extraction of the drawn layout, capacitance only (c) or with wire resistance (rc)"; \
-	} > $(WIRES_OUT)/record.txt
-	@rm $(WIRES_OUT)/record.rows
-	@cat $(WIRES_OUT)/record.txt
+	sh tb/wires_record.sh $(WIRES_OUT) $(WIRE_CORNERS)
 
 clean:
 	rm -rf build
