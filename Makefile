@@ -79,14 +79,16 @@ offset: all
 	sh tb/run_offset.sh tt
 
 # DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only, outside CI:
-# make wires WIRES_OUT=DIR; both columns run on Magic's own netlist of the ladder, 656 fingers
+# make wires WIRES_OUT=DIR; both columns run on Magic's own netlist of the ladder, 656 fingers.
+# signoff sim also exits 1 on a missed row, which still gives its figures, so the runs go on
+# and tb/wires_record.sh stops on any run that gave none
 WIRE_CORNERS ?= tt ff_hot
 WIRES_OUT ?= build/wires
 wires: all
 	@for corner in $(WIRE_CORNERS); do \
 	  for wires in c rc; do \
 	    signoff sim signoff/records/haald_wires.toml linearity --corner $$corner --samples 0 -j 1 \
-	      -D wires=$$wires -D ladder_netlist= --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
+	      -D wires=$$wires -D ladder_netlist= --out $(WIRES_OUT)/$$wires/$$corner || true; \
 	  done; \
 	done
 	@$(MAKE) --no-print-directory wires-record
