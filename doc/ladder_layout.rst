@@ -148,7 +148,50 @@ extracted capacitor. signoff/haald.toml names that file as the ladder's extracte
 so every bench of the whole DAC simulates the drawn ladder with its wiring capacitance,
 and sign-off matches it against the schematic.
 
-``make wires`` runs the linearity bench at tt and ff_hot on Magic's own netlist, once with
-capacitance only and once with wire resistance, and tabulates DNL and INL side by side.
-The resistance-extracted ladder holds about 10,500 resistors, and one such run takes more
-than two hours. The runs and their figures are in the README.
+Wire resistance
+---------------
+
+``make wires`` runs the linearity bench of the whole DAC at tt and ff_hot through
+signoff/records/haald_wires.toml on Magic's own netlist of the ladder, with its 656
+fingers, once with capacitance only and once with wire resistance (10,470 resistors).
+tb/wires_record.sh then writes DNL and INL side by side to build/wires/record.txt. Both
+columns use the same netlist apart from the resistors, so they differ by wire resistance
+alone. The other blocks are their schematics.
+
+.. list-table:: Linearity with and without the ladder's wire resistance (LSB)
+   :header-rows: 1
+
+   * - Corner
+     - DNL, capacitance only
+     - INL, capacitance only
+     - DNL, wire resistance
+     - INL, wire resistance
+   * - tt
+     - 0.207
+     - 0.183
+     - 0.280
+     - 0.208
+   * - ff_hot
+     - 0.154
+     - 0.222
+     - 0.178
+     - 0.284
+
+At tt the wire resistance moves the largest DNL from code 196 (-0.207 LSB) to the step
+into code 252 (+0.280 LSB), and the smallest step from 0.793 to 0.743 LSB. At ff_hot it
+moves the largest DNL from the step into code 128 (+0.154 LSB) to the step into code 252
+(+0.178 LSB), and INL from 0.222 LSB at code 192 to 0.284 LSB at code 248. Every figure
+stays within its row's limit.
+
+The record's configuration selects ngspice's KLU solver. With Sparse 1.3, ngspice's
+default, one operating point of the DAC with the resistance-extracted ladder took 5.5
+minutes, and an earlier staircase did not finish in two hours. With KLU the operating point
+takes about 20 s, and ngspice ran the staircase in 44 minutes at tt and 51 minutes at
+ff_hot. The solver does not move the figures. On the capacitance-only netlist at tt both
+give a DNL of 0.20702 LSB, and their INL differs by 0.0005 LSB (0.18233 and 0.18283 LSB)
+because one code of the 256 ends 1 nA apart. The division bench on the resistance-extracted
+ladder alone gives an MSB-leg error of 0.0051339 % with either solver.
+
+The runs were made with the folded-cascode regulated cascode and its start-up device, one
+ngspice thread each on a shared machine. With extraction included, each capacitance-only
+run took 13 to 15 minutes and each resistance run 47 to 55 minutes.

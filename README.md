@@ -74,7 +74,16 @@ says.
 Two records run outside CI. The crossings of the specification's ranges are in the page
 "Crossings": the first-cut regulated cascode misses linearity at the fast, hot crossings
 and settling at all of them. The linearity record with the ladder's wire resistance (`make
-wires`) did not finish: one run on Magic's resistance-extracted ladder went past two hours.
+wires`, page "Ladder layout") runs the whole DAC on Magic's own netlist of the ladder with
+capacitance only and with its 10,470 wire resistors, with ngspice's KLU solver:
+
+| Corner | DNL, c | INL, c | DNL, rc | INL, rc |
+|---|---|---|---|---|
+| tt | 0.207 | 0.183 | 0.280 | 0.208 |
+| ff_hot | 0.154 | 0.222 | 0.178 | 0.284 |
+
+The figures are in LSB, on the extracted ladder with the other blocks from their schematics
+and the folded-cascode regulated cascode.
 The ladder alone with wire resistance moves the MSB leg's division by 0.0033 % of I(N1) at
 tt (about 0.01 LSB; 0.0017 to 0.0107 % over the corners against 0.0005 to 0.0079 % with
 capacitance only, `signoff sim signoff/ladder.toml division -D wires=rc`).
