@@ -79,25 +79,23 @@ offset: all
 	sh tb/run_offset.sh tt
 
 # DNL and INL of the whole DAC with the ladder's wire resistance, beside capacitance only, outside CI:
-# make wires WIRES_OUT=DIR; each corner runs alone because a resistance-extracted ladder is slow
+# make wires WIRES_OUT=DIR; both columns run on Magic's own netlist of the ladder, 656 fingers.
+# signoff sim also exits 1 on a missed row, which still gives its figures, so the runs go on
+# and tb/wires_record.sh stops on any run that gave none
 WIRE_CORNERS ?= tt ff_hot
 WIRES_OUT ?= build/wires
 wires: all
 	@for corner in $(WIRE_CORNERS); do \
 	  for wires in c rc; do \
 	    signoff sim signoff/records/haald_wires.toml linearity --corner $$corner --samples 0 -j 1 \
-	      -D wires=$$wires -D ladder_netlist= --out $(WIRES_OUT)/$$wires/$$corner || exit 1; \
+	      -D wires=$$wires -D ladder_netlist= --out $(WIRES_OUT)/$$wires/$$corner || true; \
 	  done; \
 	done
 	@$(MAKE) --no-print-directory wires-record
 
 # the table alone, from runs already in WIRES_OUT
 wires-record:
-	@for corner in $(WIRE_CORNERS); do \
-	  awk -F, -v corner=$$corner 'FNR == 1 {file++} $$2 == corner {value[file, $$1] = $$3} \
-	    END {printf "%-8s %7.3f %7.3f %7.3f %7.3f\n", corner, value[1, "dnl"], value[1, "inl"], value[2, "dnl"], value[2, "inl"]}' \
-	    $(WIRES_OUT)/c/$$corner/spec/values.csv $(WIRES_OUT)/rc/$$corner/spec/values.csv; \
-	done | (echo "corner     dnl_c   inl_c  dnl_rc  inl_rc  (LSB)"; cat) | tee $(WIRES_OUT)/record.txt
+	sh tb/wires_record.sh $(WIRES_OUT) $(WIRE_CORNERS)
 
 clean:
 	rm -rf build

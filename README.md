@@ -74,7 +74,22 @@ design review's case C4 says; the first-cut OTA gave at most 1.15 LSB over the s
 seeds.
 
 Two records run outside CI. The crossings of the specification's ranges are in the page
-"Crossings". WIRES_PARAGRAPH
+"Crossings". The linearity record with the ladder's wire resistance (`make wires`, page
+"Ladder layout") runs the whole DAC on Magic's own netlist of the ladder with capacitance
+only and with its 10,470 wire resistors, with ngspice's KLU solver:
+
+| Corner | DNL, c | INL, c | DNL, rc | INL, rc |
+|---|---|---|---|---|
+| tt | 0.207 | 0.183 | 0.280 | 0.208 |
+| ff_hot | 0.154 | 0.222 | 0.178 | 0.284 |
+
+The figures are in LSB, on the extracted ladder with the other blocks from their
+schematics. They were made with the regulated cascode's first mended sizing (161/30 um
+sinks, 3.75 pF, 1/1 um start-up device), before the sinks and the capacitor were raised,
+so the two columns compare the ladder's wiring and not the circuit in the tree. The ladder
+alone with wire resistance moves the MSB leg's division by 0.0033 % of I(N1) at tt (about
+0.01 LSB; 0.0017 to 0.0107 % over the corners against 0.0005 to 0.0079 % with capacitance
+only, `signoff sim signoff/ladder.toml division -D wires=rc`).
 
 ### Bus offset sensitivity
 
