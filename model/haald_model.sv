@@ -30,15 +30,11 @@ module haald_model #(
     return zero / zero;
   endfunction
 
-  always @* begin
-    if ($isunknown(code))
-      target = not_a_number();
-    else
-      target = KEEP_ALIVE
-             + code[0] * SECTION0 + code[1] * SECTION1 + code[2] * SECTION2 + code[3] * SECTION3
-             + code[4] * SECTION4 + code[5] * SECTION5 + code[6] * SECTION6 + code[7] * SECTION7
-             + OUTPUT_CONDUCTANCE * (iout_voltage - OUTPUT_VOLTAGE);
-  end
+  assign target = $isunknown(code) ? not_a_number()
+                : KEEP_ALIVE
+                + code[0] * SECTION0 + code[1] * SECTION1 + code[2] * SECTION2 + code[3] * SECTION3
+                + code[4] * SECTION4 + code[5] * SECTION5 + code[6] * SECTION6 + code[7] * SECTION7
+                + OUTPUT_CONDUCTANCE * (iout_voltage - OUTPUT_VOLTAGE);
 
   // first-order settling, advanced by its exact step response every STEP_NS
   always #(STEP_NS) begin

@@ -17,6 +17,7 @@ from haald_lin import SweepError, analyse, read_sweep  # noqa: E402
 LSB = 2.0e-6
 SECTION_NAMES = ["keep_alive_ua", *(f"section{bit}_ua" for bit in range(8)), "full_scale_ua",
                  "conductance_ns", "output_voltage", "output_swing"]
+STEP_NAMES = ["settle_up_ns", "settle_down_ns", "final_up_A", "final_down_A"]
 FAILED = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such vector|failed!|cannot open|unable to open", re.I | re.M)
 
@@ -119,8 +120,8 @@ def main():
     corner = os.environ["SIGNOFF_CORNER"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    decks = {name: compose(ROOT / "tb" / name, folder, header, netlist)
-             for name in ("model/sections.spice", "model/step.spice", "linearity.spice")}
+    names = ["model/sections.spice", "model/step.spice"] + ["linearity.spice"] * (corner == "tt")
+    decks = {name: compose(ROOT / "tb" / name, folder, header, netlist) for name in names}
 
     # the transistors' sweep runs beside the two block runs, so two ngspice at most
     linearity = start(decks["linearity.spice"], folder) if corner == "tt" else None
@@ -130,7 +131,7 @@ def main():
         step_run = start(decks["model/step.spice"], folder)
         finish(step_run, decks["model/step.spice"], folder, ["step.txt"])
         sections = read_pairs(folder / "sections.txt", SECTION_NAMES)
-        step = read_pairs(folder / "step.txt", ["settle_up_ns", "settle_down_ns", "final_up_A", "final_down_A"])
+        step = read_pairs(folder / "step.txt", STEP_NAMES)
         values, settle_ns = parameters(sections, step)
         model_current, model_figures = run_model(values, folder)
         model = analyse(model_current)
@@ -144,7 +145,7 @@ def main():
     for bit in range(8):
         print(f"section{bit}_ratio = {values[f'SECTION{bit}'] / (LSB * 2 ** bit):.6f}")
     print(f"keep_alive_ua = {values['KEEP_ALIVE'] * 1e6:.6f}")
-    print(f"output_conductance_us = {values['OUTPUT_CONDUCTANCE'] * 1e6:.6f}")
+    print(f"output_conductance_ns = {sections['conductance_ns']:.4f}")
     print(f"settle_blocks_ns = {settle_ns:.3f}")
     print(f"tau_ns = {values['TAU_NS']:.4f}")
     superposition = (sections["full_scale_ua"] * 1e-6 - model_current[255]) / LSB

@@ -1,4 +1,4 @@
-* haald model step: code 0 to 255 at 20 us and back at 30 us, bits through 200 ohm
+* haald model step: code 0 to 255 at 20 us and back at 30 us
 
 .include ../../spice/haald_core.spice
 .include ../fixture.spice
