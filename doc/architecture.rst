@@ -266,6 +266,11 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
 * loop, ripple, compliance, supply and startup follow the plan's bench table.
 * tb/offset.spice, run by `make offset`, moves the dump loop's reference by -0.5, 0 and
   +0.5 mV through a source in series with its sense pin, outside CI.
+* model runs two short block decks of haald_core for the real-number model's parameters,
+  sweeps the model in Icarus, and at tt compares its INL with the linearity deck's (page
+  "Real-number model").
+* logic is the register's self-checking bench in Icarus around rtl/haald_ctrl.sv and the
+  model, with a reset test.
 * tb/blocks/ holds block benches of haald_bias and haald_regcas, run by
   `make blocks CORNER=tt`.
 

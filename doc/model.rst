@@ -1,0 +1,113 @@
+Real-number model
+=================
+
+model/haald_model.sv is a SystemVerilog model of the DAC in real numbers. Its output current
+is the keep-alive, plus the section current of every bit that is set, plus the output
+conductance times the output voltage's distance from the voltage at which the sections were
+measured:
+
+    I(IOUT) = KEEP_ALIVE + sum over set bits k of SECTIONk + OUTPUT_CONDUCTANCE x (V(IOUT) - OUTPUT_VOLTAGE)
+
+The current follows a change of that value with a first-order response of time constant
+TAU_NS, advanced by its exact step response every STEP_NS (0.5 ns). A code with an unknown
+bit gives a NaN current, so an undefined register cannot pass for a valid code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 58
+
+   * - Parameter
+     - Default
+     - Taken from (model bench)
+   * - SECTION0 to SECTION7
+     - 2^k x 2 uA
+     - code 85 with bit k flipped, against code 85 (sections deck)
+   * - KEEP_ALIVE
+     - 1 uA
+     - the current at code 0 (sections deck)
+   * - OUTPUT_CONDUCTANCE
+     - 0
+     - code 255 while the load's supply ramps from 1.25 to 1.55 V (sections deck)
+   * - OUTPUT_VOLTAGE
+     - 0.7 V
+     - V(IOUT) at code 255 with the load's supply at 1.25 V (sections deck)
+   * - TAU_NS
+     - 27 ns
+     - the slower full-scale step's settling time to 0.5 LSB divided by ln(span / 0.5 LSB)
+       (step deck)
+
+The defaults are the ideal transfer, and the register's bench uses them.
+
+Model bench
+-----------
+
+The command bench model (tb/model/model_bench.py) lists the six leaf cells, so it simulates
+the extracted ladder and the other cells' schematics, exactly as the DAC's other benches do.
+At its corner it runs two decks of haald_core in the linearity bench's surroundings:
+
+* tb/model/sections.spice holds codes 0, 85, 85 with each bit flipped in turn and 255, 20 us
+  each, then ramps the load's supply under code 255. About 50 s at tt.
+* tb/model/step.spice steps the code from 0 to 255 and back through 200 ohm and measures
+  each step's settling as the settling bench does. About 65 s at tt.
+
+The sections are taken about code 85 rather than from code 0, because the current at code 0
+sits about 0.1 uA (0.05 LSB) below the line through the other codes. Sections taken as one
+bit against code 0 carried that offset into every bit, which put the sum 0.31 LSB above the
+code-255 current and the model's INL 0.186 LSB from the transistors' at code 192. About code
+85 the difference was 0.085 LSB.
+
+The model then sweeps the 256 codes in Icarus (tb/model/haald_model_sweep.sv) with its
+output voltage held at OUTPUT_VOLTAGE, so the conductance term is zero in the sweep, and
+python/haald_lin turns the sweep into DNL and INL. At tt the bench also runs the linearity
+deck, beside the two block decks, and compares the two INL curves code by code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 58
+
+   * - Figure
+     - Source
+     - Meaning
+   * - model_dnl_lsb, model_inl_lsb, model_step_min_lsb
+     - model
+     - DNL, INL and smallest step of the model's sweep
+   * - model_settle_ns
+     - model
+     - full-scale step of the model to 0.5 LSB
+   * - model_fs_change_lsb
+     - model
+     - change of the code-255 current as IOUT moves from 0.5 to 1.0 V
+   * - section0_ratio to section7_ratio
+     - extracted
+     - each section against 2^k x 2 uA
+   * - keep_alive_ua, output_conductance_ns, settle_blocks_ns, tau_ns
+     - extracted
+     - the other parameters, from the block decks
+   * - superposition_error_lsb
+     - extracted
+     - measured code-255 current less the model's
+   * - extracted_dnl_lsb, extracted_inl_lsb
+     - extracted
+     - the linearity deck's DNL and INL (tt only)
+   * - inl_error_lsb, inl_error_code
+     - both
+     - largest difference of the two INL curves, and its code (tt only); row model_agreement
+
+"Extracted" means the DAC with the extracted ladder and every other cell from its
+schematic, as in the rest of the datasheet.
+
+Register bench
+--------------
+
+The command bench logic runs tb/logic/haald_logic_bench.sv in Icarus around rtl/haald_ctrl.sv
+and the model with its default parameters. It checks the model's current against
+1 uA + code x 2 uA within 0.1 LSB, 1 us after every clock edge, for every code upwards,
+every code downwards and 256 codes from a fixed seed. Before each edge it also checks that
+the current still belongs to the previous code. The reset test asserts RST_N from power-up
+with the clock stopped and counts the register's unknown bits and an unknown current
+(reset_unknowns). A second reset, asserted between clock edges after code 255, must clear
+the register within 1 ns.
+
+The planted fault signoff/faults/ctrl_reset_synchronous.patch drops RST_N from the
+register's sensitivity list. The reset test then reads 8 unknown bits, and the bench
+reports 5 failed checks.

@@ -51,8 +51,16 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
-| Model against transistors | 0.25 LSB | | | model | not built, pending |
-| Register bench, reset, flow, slack | | | | logic, flow | not built, pending |
+| Model against transistors | 0.25 LSB | 0.085 | (tt only) | model | met |
+| Register bench, failed checks | 0 | 0 | (no corner) | logic | met |
+| Register reset, unknown outputs | 0 | 0 | (no corner) | logic | met |
+| Register flow, slack | | | | flow | not built, pending |
+
+The model row compares the INL of the real-number model, whose parameters come from two
+short block runs at tt, with the INL of the linearity deck at every code; the page
+"Real-number model" describes both benches. The register's bench runs in Icarus with no
+corner, and its planted fault (a synchronous reset in place of the asynchronous one) is
+caught by the reset row.
 
 The supply row is judged at tt only; the same bench reads 0.359 mA at ss_cold, 0.361 mA at
 ss_hot and 0.511 mA at ff_hot. The planted circuit fault (the bus reference's fast-charge
@@ -109,7 +117,8 @@ plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
 
 ## Use
 
-The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), python3
+The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), Icarus
+Verilog (iverilog and vvp, with -g2012), python3
 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
@@ -145,7 +154,8 @@ of what the sign-off command checks. The item stays on the pending list with tha
 | spice/ | haald_core and haald (hand-written), haald_ctrl (written by gen_haald_ctrl.py from the Yosys netlist) |
 | layout/ | the ladder's Magic script, the finger merge for its extracted netlist, a gradient model of its array |
 | rtl/ | register RTL and its Yosys script |
-| tb/ | benches, bench surroundings, block benches, the ladder's division bench, the code staircase (written by gen_codes_gray.py) |
+| model/ | the DAC's real-number SystemVerilog model |
+| tb/ | benches, bench surroundings, block benches, the ladder's division bench, the code staircase (written by gen_codes_gray.py), the model bench (tb/model/) and the register's bench (tb/logic/) |
 | python/, tests/ | INL and DNL extraction and its tests; test inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits, the pending list, the planted faults, the wire-resistance record's configuration |
-| doc/ | architecture, datasheet, ladder layout, crossings, design review, design failures, figures and the scripts that draw them |
+| doc/ | architecture, datasheet, real-number model, ladder layout, crossings, design review, design failures, figures and the scripts that draw them |

@@ -1,6 +1,7 @@
 # haald_lin test cases
 
-Small sweep files read by tests/test_haald_lin.py. The ladders with a known
+Small sweep files read by tests/test_haald_lin.py, and one step file of the model bench
+read by tests/test_model.py. The ladders with a known
 answer (bow, binary weights, orderings) and the other error cases are made by
 the tests themselves in a temporary folder.
 
@@ -10,3 +11,4 @@ the tests themselves in a temporary folder.
 | truncated.txt | codes 0 to 199 only | rejected: codes 200-255 missing |
 | garbled_line.txt | line 102 reads `101 2.03e-04e` | rejected: not a number, line 102 |
 | duplicate_code.txt | code 17 given again on line 61 | rejected: code 17 given twice |
+| model_step_garbled.txt | the model bench's step figures, line 3 with a unit after its number | rejected: unparsed line |
