@@ -109,5 +109,92 @@ with the clock stopped and counts the register's unknown bits and an unknown cur
 the register within 1 ns.
 
 The planted fault signoff/faults/ctrl_reset_synchronous.patch drops RST_N from the
-register's sensitivity list. The reset test then reads 8 unknown bits, and the bench
-reports 5 failed checks.
+register's sensitivity list. The reset test then reads 8 unknown bits and an unknown
+current (reset_unknowns = 9), and the bench reports 5 failed checks.
+
+Results
+-------
+
+Each column is one run of ``signoff sim signoff/haald.toml model --corner CORNER --samples 0``
+on this tree. Sections, keep-alive, conductance and settling come from the block decks
+(extracted ladder, other cells from schematics), the DNL, INL, settling and compliance of
+the model from its sweep in Icarus, and the comparison from the linearity deck at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Section ratios, bits 0 to 7 (extracted)
+     - 0.995 to 1.002
+     - 0.992 to 1.002
+     - 0.989 to 1.029
+     - 0.989 to 1.002
+   * - Keep-alive (extracted)
+     - 1.005 uA
+     - 0.869 uA
+     - 0.905 uA
+     - 1.204 uA
+   * - Output conductance (extracted)
+     - 14.4 nS
+     - 21.1 nS
+     - 35.1 nS
+     - 30.8 nS
+   * - Full-scale settling, blocks (extracted)
+     - 170.7 ns
+     - 139.0 ns
+     - 300.0 ns
+     - 170.2 ns
+   * - Time constant (extracted)
+     - 27.4 ns
+     - 22.3 ns
+     - 48.1 ns
+     - 27.3 ns
+   * - Code-255 current less the model's (extracted)
+     - 0.129 LSB
+     - 0.152 LSB
+     - 0.249 LSB
+     - 0.321 LSB
+   * - DNL, INL (model)
+     - 0.024, 0.019 LSB
+     - 0.037, 0.038 LSB
+     - 0.061, 0.064 LSB
+     - 0.113, 0.077 LSB
+   * - Smallest step (model)
+     - 0.987 LSB
+     - 0.977 LSB
+     - 0.939 LSB
+     - 0.983 LSB
+   * - Full-scale settling (model)
+     - 170.7 ns
+     - 138.6 ns
+     - 300.3 ns
+     - 170.2 ns
+   * - Full-scale change, IOUT 0.5 to 1.0 V (model)
+     - 0.0036 LSB
+     - 0.0053 LSB
+     - 0.0088 LSB
+     - 0.0077 LSB
+   * - DNL, INL (extracted, linearity deck)
+     - 0.051, 0.074 LSB
+     -
+     -
+     -
+   * - Largest INL difference, model against extracted
+     - 0.085 LSB (code 19)
+     -
+     -
+     -
+
+The model bench took 4 min 45 s at tt, where the linearity deck sets its length, and
+2 min 6 s, 3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot, each alone on one
+thread. The row model_agreement is judged at tt alone, so sign-off runs the bench at tt
+only; the other columns come from runs of the bench by hand. The register's bench takes
+about 5 s.
+
+The model matches the transistors' INL at tt to 0.085 LSB, which is about the
+transistors' own INL (0.074 LSB). Being a sum of sections, the model cannot hold the
+0.05 LSB step between code 0 and code 1, so its largest difference falls at a low code.
