@@ -266,3 +266,22 @@ bench:
 The sixth and seventh attempts ran with the extracted ladder. The seventh is the circuit in
 the tree, and ss_hot stays above 200 ns.
 
+
+Model sections taken from code 0
+--------------------------------
+The model's first sections were each bit alone against code 0. The current at code 0 sits
+about 0.1 uA below the line through the other codes, so every section carried that offset,
+the sum of the sections came out 0.31 LSB above the code-255 current, and the model's INL
+differed from the transistors' by 0.186 LSB at code 192 (model bench, extracted ladder).
+The sections are now code 85 with each bit flipped in turn, against code 85, and the
+difference is 0.085 LSB.
+
+Output conductance from a stepped load supply
+---------------------------------------------
+A 0.3 V step on the load's supply under code 255 left the output current about 2 uA low
+20 us later, which read as -6.5 uS, because the step kicks the bus reference's filter
+(model bench, tt). A DC sweep with three points, started from a fresh operating point at
+code 255, read 40.6 uS at ss_cold, because that operating point landed on another solution
+(V(IOUT) 15 mV off the one that a fine sweep reaches). The load's supply now ramps over
+20 us and is held 40 us, and the conductance reads 14.4 to 35.1 nS over the corners, near
+the compliance bench's 17 to 38 nS.
