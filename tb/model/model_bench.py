@@ -1,7 +1,4 @@
 #!/usr/bin/env python3
-"""Command of the model bench: block runs at one corner, the model in Icarus, and at tt the
-model's INL against the transistors' linearity sweep."""
-
 import math
 import os
 import re
