@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ladder-netlist ctrl models test typical offset wires wires-record blocks crossings plots layout-image clean
+.PHONY: all netlists layout ladder-netlist ctrl flow models test typical offset wires wires-record blocks crossings plots layout-image clean
 
 all: netlists layout ladder-netlist ctrl models tb/codes_gray.spice
 
@@ -48,6 +48,10 @@ spice/haald_ctrl.spice: build/ctrl/haald_ctrl.v spice/gen_haald_ctrl.py
 	python3 spice/gen_haald_ctrl.py $< $@
 
 ctrl: spice/haald_ctrl.spice
+
+# the register through the stock OpenROAD flow, into build/flow; prints its violations and slack
+flow:
+	bash flow/run.sh
 
 # code staircase of the linearity and offset benches
 tb/codes_gray.spice: tb/gen_codes_gray.py

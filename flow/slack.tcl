@@ -16,6 +16,9 @@ foreach corner {slow fast} {
   report_checks -corner $corner -path_delay min -format full_clock_expanded
   set setup [sta::worst_slack -corner $corner -max]
   set hold [sta::worst_slack -corner $corner -min]
+  if {abs($setup) > 1e6 || abs($hold) > 1e6} {
+    error "no constrained path at the $corner corner"
+  }
   puts $figures [format "slack_%s_ns = %.3f" $corner [expr {min($setup, $hold)}]]
   puts $figures [format "setup_%s_ns = %.3f" $corner $setup]
   puts $figures [format "hold_%s_ns = %.3f" $corner $hold]
