@@ -86,8 +86,8 @@ listed here with their reasons.
    * - CORNERS = slow fast
      - the flow repairs one corner unless both are named; HOLD_SLACK_MARGIN is 0.05 ns
    * - DIE_AREA, CORE_AREA
-     - a 75 um core; the power grid's TopMetal1 straps fail (PDN-0185) in the 44 um core
-       that the utilisation of eight flip-flops would give
+     - a 75 um core, because the power grid's TopMetal1 straps fail (PDN-0185) in the
+       44 um core that a utilisation of 20 % gives eight flip-flops
    * - CTS_CLUSTER_SIZE = 8, CTS_BUF_DISTANCE = 100
      - Liberty's fanout limit of 8 binds the clock tree too
    * - MAKE_TRACKS, FASTROUTE_TCL

@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# run from the project root; prints route_violations, slack_slow_ns and slack_fast_ns
 set -euo pipefail
 
 export PROJECT_ROOT=$PWD

@@ -1,4 +1,3 @@
-# worst setup or hold slack of the routed register at each corner, with its own sdc
 set platform $::env(FLOW_HOME)/platforms/ihp-sg13g2
 set results $::env(RESULTS)
 
