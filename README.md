@@ -52,7 +52,10 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
 | Model against transistors | 0.25 LSB | | | model | not built, pending |
-| Register bench, reset, flow, slack | | | | logic, flow | not built, pending |
+| Register route violations | 0 | 0 | (one run) | flow | met |
+| Register slack, slow corner, 5 % derate | 0 ns | 0.341 | (one run) | flow | met |
+| Register slack, fast corner, 5 % derate | 0 ns | 0.114 | (one run) | flow | met |
+| Register bench, reset test | | | | logic | not built, pending |
 
 The supply row is judged at tt only; the same bench reads 0.359 mA at ss_cold, 0.361 mA at
 ss_hot and 0.511 mA at ff_hot. The planted circuit fault (the bus reference's fast-charge
@@ -109,8 +112,9 @@ plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
 
 ## Use
 
-The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), python3
-with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), OpenROAD
+and KLayout with the stock OpenROAD flow scripts under `$FLOW_HOME`, python3 with pytest,
+the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
 command, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
@@ -128,7 +132,8 @@ Run the unit tests and the whole sign-off, as CI does:
 signoff/pending, the list of rows not met yet and of parts not built yet, each with its
 reason. Other targets, outside CI: `make offset` (the record above), `make crossings` (the
 record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
-extracted), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
+extracted), `make flow` (the register through the stock OpenROAD flow, also run by CI as
+the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
 `make plots` (the datasheet's figures) and `make layout-image` (the layout picture).
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
@@ -145,6 +150,7 @@ of what the sign-off command checks. The item stays on the pending list with tha
 | spice/ | haald_core and haald (hand-written), haald_ctrl (written by gen_haald_ctrl.py from the Yosys netlist) |
 | layout/ | the ladder's Magic script, the finger merge for its extracted netlist, a gradient model of its array |
 | rtl/ | register RTL and its Yosys script |
+| flow/ | the register's run through the stock OpenROAD flow: script, configuration, constraints |
 | tb/ | benches, bench surroundings, block benches, the ladder's division bench, the code staircase (written by gen_codes_gray.py) |
 | python/, tests/ | INL and DNL extraction and its tests; test inputs in tests/cases/ |
 | signoff/ | configurations, the locked limits, the pending list, the planted faults, the wire-resistance record's configuration |
