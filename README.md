@@ -54,7 +54,9 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Model against transistors | 0.25 LSB | 0.085 | (tt only) | model | met |
 | Register bench, failed checks | 0 | 0 | (no corner) | logic | met |
 | Register reset, unknown outputs | 0 | 0 | (no corner) | logic | met |
-| Register flow, slack | | | | flow | not built, pending |
+| Register route violations | 0 | 0 | (one run) | flow | met |
+| Register slack, slow corner, 5 % derate | 0 ns | 0.341 | (one run) | flow | met |
+| Register slack, fast corner, 5 % derate | 0 ns | 0.114 | (one run) | flow | met |
 
 The model row compares the INL of the real-number model, whose parameters come from two
 short block runs at tt, with the INL of the linearity deck at every code; the page
@@ -118,9 +120,10 @@ plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
 ## Use
 
 The tools the project needs are ngspice, xschem, Magic, Yosys (with read_slang), Icarus
-Verilog (iverilog and vvp, with -g2012), python3
-with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command, which runs the kit's KLayout DRC deck and Magic and netgen for extraction and LVS.
+Verilog (iverilog and vvp, with -g2012), OpenROAD and KLayout with the stock OpenROAD flow
+scripts under `$FLOW_HOME`, python3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command, which runs the kit's KLayout DRC deck and Magic
+and netgen for extraction and LVS.
 Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list.
 
@@ -137,7 +140,8 @@ Run the unit tests and the whole sign-off, as CI does:
 signoff/pending, the list of rows not met yet and of parts not built yet, each with its
 reason. Other targets, outside CI: `make offset` (the record above), `make crossings` (the
 record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
-extracted), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
+extracted), `make flow` (the register through the stock OpenROAD flow, also run by CI as
+the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
 `make plots` (the datasheet's figures) and `make layout-image` (the layout picture).
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
@@ -154,6 +158,7 @@ of what the sign-off command checks. The item stays on the pending list with tha
 | spice/ | haald_core and haald (hand-written), haald_ctrl (written by gen_haald_ctrl.py from the Yosys netlist) |
 | layout/ | the ladder's Magic script, the finger merge for its extracted netlist, a gradient model of its array |
 | rtl/ | register RTL and its Yosys script |
+| flow/ | the register's run through the stock OpenROAD flow: script, configuration, constraints |
 | model/ | the DAC's real-number SystemVerilog model |
 | tb/ | benches, bench surroundings, block benches, the ladder's division bench, the code staircase (written by gen_codes_gray.py), the model bench (tb/model/) and the register's bench (tb/logic/) |
 | python/, tests/ | INL and DNL extraction and its tests; test inputs in tests/cases/ |
