@@ -189,9 +189,9 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      -
      -
 
-The model bench took 4 min 45 s at tt, where the linearity deck sets its length, and
-2 min 6 s, 3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot, each alone on one
-thread. The row model_agreement is judged at tt alone, so sign-off runs the bench at tt
+The model bench took 4 min 45 s and 5 min 24 s in two runs at tt, where the linearity deck
+sets its length, and 2 min 6 s, 3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot,
+each on one thread. The row model_agreement is judged at tt alone, so sign-off runs the bench at tt
 only; the other columns come from runs of the bench by hand. The register's bench takes
 about 5 s.
 
