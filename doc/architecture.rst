@@ -253,10 +253,18 @@ the driver's diode-connected sg13_lv_pmos (100/0.5 um) with 1 pF at IOUT from it
 supply, IOUTB on its own supply, and digital inputs through 200 ohm.
 
 * linearity steps haald_core through the 256 codes in a transient, in Gray order, holding
-  each code 20 us (tb/codes_gray.spice). A DC sweep needs gmin stepping at nearly every
+  each code 10 us (tb/codes_gray.spice). A DC sweep needs gmin stepping at nearly every
   code with this bias and takes about an hour, while every slot of the staircase ends at
-  its DC point (checked against operating points at codes 0 and 16 to 20). The product
-  code in python/haald_lin turns the sweep into DNL, INL and the smallest step.
+  its DC point (checked against operating points at codes 0 and 16 to 20 with 20 us slots).
+  The product code in python/haald_lin turns the sweep into DNL, INL and the smallest step.
+  The slots were 20 us until the model bench joined CI; halving them took a run at tt from
+  about 290 s to 217 s, since most of the time goes to the code edges. Single runs of
+  signoff sim at each corner with 10 us slots, against CI's runs of the same circuit with
+  20 us slots, moved single codes by at most 0.048 LSB at tt, 0.055 at ss_cold, 0.063 at
+  ss_hot and 0.096 at ff_hot (standard deviation 0.008 to 0.024 LSB), with no trend in the
+  size of the bit that had just switched; ngspice's relative tolerance of 1e-4 on a 500 uA
+  current is 0.025 LSB. DNL and INL moved by at most 0.014 LSB. Slower code edges of
+  100 ns and 1 us stopped with "timestep too small" at the bandgap's PNP.
 * settling clocks codes 0, 255, 0, 255 through the register, each held 10 us, and judges
   each step against the mean of the last microsecond of its hold.
 * function powers the whole DAC up in 10 us, releases reset at 30 us and loads codes 0,

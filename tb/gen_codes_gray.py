@@ -3,7 +3,7 @@
 
 import sys
 
-SLOT_US = 20
+SLOT_US = 10
 EDGE_NS = 0.1
 
 

@@ -37,7 +37,7 @@ save @n.xdut.xopen.xmirror.xmout5.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout
 save i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg)
 op
 let iout_op_code0 = i(vmeas)
-tran 1u 5120u 0 2u
+tran 1u 2560u 0 2u
 let overdrive_out = @n.xreplicaout.nsg13_lv_nmos[vgs] - @n.xreplicaout.nsg13_lv_nmos[vth]
 let overdrive_dump = @n.xreplicadump.nsg13_lv_nmos[vgs] - @n.xreplicadump.nsg13_lv_nmos[vth]
 let mirror_out = @n.xdut.xopen.xmirror.xmout1.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout2.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout3.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout4.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout5.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout6.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout7.nsg13_lv_nmos[ids] + @n.xdut.xopen.xmirror.xmout8.nsg13_lv_nmos[ids]
@@ -45,14 +45,14 @@ let mirror_error = 100 * (mirror_out / (8 * i(vmref)) - 1)
 linearize i(vmeas) i(vmdump) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(b7s) v(xdut.outbus) v(xdut.dumpbus) v(xdut.xopen.n1) v(xdut.vg) overdrive_out overdrive_dump mirror_error
 
 * the code of each slot, read back from the bit levels
-let supply = v(b7s)[5115]
+let supply = v(b7s)[2555]
 let code = floor(v(b0s) / supply + 0.5) + 2 * floor(v(b1s) / supply + 0.5) + 4 * floor(v(b2s) / supply + 0.5) + 8 * floor(v(b3s) / supply + 0.5) + 16 * floor(v(b4s) / supply + 0.5) + 32 * floor(v(b5s) / supply + 0.5) + 64 * floor(v(b6s) / supply + 0.5) + 128 * floor(v(b7s) / supply + 0.5)
 let vl = v(xdut.outbus) - v(xdut.xopen.n1)
 
 echo "# code output_current_A" > linearity_sweep.txt
 let slot = 0
 while slot < 256
-  let point = 20 * slot + 19
+  let point = 10 * slot + 9
   let number = code[point]
   let value = i(vmeas)[point]
   echo "$&number $&value" >> linearity_sweep.txt
@@ -63,11 +63,11 @@ while slot < 256
 end
 
 * slot 0 holds code 0, so its end must equal the operating point
-let slot0_minus_op_na = 1e9 * (i(vmeas)[19] - op1.iout_op_code0)
-let vn1_code0 = v(xdut.xopen.n1)[19]
-let vl_code0 = vl[19]
-let vg_code0 = v(xdut.vg)[19]
-let iout_code0_ua = 1e6 * i(vmeas)[19]
+let slot0_minus_op_na = 1e9 * (i(vmeas)[9] - op1.iout_op_code0)
+let vn1_code0 = v(xdut.xopen.n1)[9]
+let vl_code0 = vl[9]
+let vg_code0 = v(xdut.vg)[9]
+let iout_code0_ua = 1e6 * i(vmeas)[9]
 let vn1_code255 = v(xdut.xopen.n1)[full]
 let vl_code255 = vl[full]
 let vg_code255 = v(xdut.vg)[full]
@@ -75,13 +75,13 @@ let vbus_diff_code255_mv = 1e3 * (v(xdut.outbus)[full] - v(xdut.dumpbus)[full])
 let iout_code255_ua = 1e6 * i(vmeas)[full]
 let idump_code255_ua = 1e6 * i(vmdump)[full]
 print slot0_minus_op_na vn1_code0 vn1_code255 vl_code0 vl_code255 vg_code0 vg_code255
-let vbus_diff_code0_mv = 1e3 * (v(xdut.outbus)[19] - v(xdut.dumpbus)[19])
+let vbus_diff_code0_mv = 1e3 * (v(xdut.outbus)[9] - v(xdut.dumpbus)[9])
 print vbus_diff_code0_mv vbus_diff_code255_mv iout_code0_ua iout_code255_ua idump_code255_ua
 
 * smallest overdrive of the ladder units, codes 0 and 255
-let overdrive_code0_v = overdrive_out[19]
-if overdrive_dump[19] < overdrive_code0_v
-  let overdrive_code0_v = overdrive_dump[19]
+let overdrive_code0_v = overdrive_out[9]
+if overdrive_dump[9] < overdrive_code0_v
+  let overdrive_code0_v = overdrive_dump[9]
 end
 let overdrive_code255_v = overdrive_out[full]
 if overdrive_dump[full] < overdrive_code255_v
@@ -94,7 +94,7 @@ end
 print overdrive_code0_v overdrive_code255_v overdrive_min_v
 
 * mirror ratio, I(N1) against 8 I(IREF)
-let mirror_error_code0_pct = mirror_error[19]
+let mirror_error_code0_pct = mirror_error[9]
 let mirror_error_code255_pct = mirror_error[full]
 let mirror_error_pct = abs(mirror_error_code0_pct)
 if abs(mirror_error_code255_pct) > mirror_error_pct
