@@ -50,10 +50,12 @@ DC code sweep too slow to run
 -----------------------------
 A DC sweep of haald_core needed gmin stepping at almost every code, because Newton fails
 when the switch drivers flip while the class-AB VG buffer holds VG. One sweep took about an
-hour. The linearity bench now holds each code 20 us in a transient, stepping in Gray order
-so one driver changes at a time; each slot ends at its DC point. At codes 16 to 20 the
-staircase agreed with DC operating points to the six printed digits, and the first slot
-agrees with the operating point to within 0.1 pA. A sweep takes under 3 minutes.
+hour. The linearity bench now holds each code in a transient (20 us then, 10 us now),
+stepping in Gray order so one driver changes at a time; each slot ends at its DC point. At
+codes 16 to 20 the staircase agreed with DC operating points to the six printed digits, and
+the first slot agrees with the operating point to within 0.1 pA. A sweep took under 3
+minutes on the first circuit; with the folded-cascode regulated cascodes it takes about
+4 minutes with 10 us slots.
 
 Ripple over 1 uA at ss_hot
 --------------------------
@@ -285,3 +287,28 @@ code 255, read 40.6 uS at ss_cold, because that operating point landed on anothe
 (V(IOUT) 15 mV off the one that a fine sweep reaches). The load's supply now ramps over
 20 us and is held 40 us, and the conductance reads 14.4 to 35.1 nS over the corners, near
 the compliance bench's 17 to 38 nS.
+
+Ripple bench ran its 10 MHz case at 1 MHz
+-----------------------------------------
+The ripple bench moved its five supply sines to 10 MHz with ``alter @$source[sin]`` in a
+foreach loop. ngspice does not expand the variable in that form and leaves the sources as
+they were without an error, so every "10 MHz" figure until now (0.345 uA at tt and 0.476 uA
+at ss_hot in the results, 1.41 and 0.61 uA in "Supply ripple through the Miller capacitor")
+was the 1 MHz response read over 1.2 to 1.5 us. Found while drawing the datasheet's ripple
+sweep, whose values followed the measuring window rather than the frequency; a short deck
+with three sources showed the sources still at 1 MHz after the loop and at 10 MHz with
+``alter $source sin = [...]``. The bench now uses that form and also prints the supply's
+own period at 10 MHz (supply_period_10mhz_ns, 100 ns).
+
+With the sines really at 10 MHz the stretch row reads 6.24 uA at tt, 5.58 at ss_cold, 9.14
+at ss_hot and 7.19 at ff_hot (signoff sim of the ripple bench at each corner, extracted
+ladder), against 1 uA. The 1 MHz row is unchanged (0.36 to 0.60 uA). Two runs at tt with
+the waveforms written out (hand runs of the bench's deck, 10 MHz only) split the 6.24 uA:
+V(IOUT) follows the load's own rippling supply by 50.6 mV through the diode load, so the
+fixture's 1 pF at IOUT carries 3.18 uA and 3.33 uA enters the IOUT pin; with the sine on
+VDD alone, 2.17 uA enters the pin and OUTBUS moves by 2.9 mV. At code 128 the output and
+dump loops cross 0 dB at 7.7 and 7.4 MHz at tt (loop bench in the CI run of the commit
+before), so at 10 MHz they no longer hold the bus, and the ladder turns the bus's ripple
+into current. The row is a stretch row and stays missed;
+meeting it would need bus loops several times faster, which the dump loop's 50.5 degrees
+at ff_hot does not leave room for in this OTA.

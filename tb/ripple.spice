@@ -46,11 +46,15 @@ let busdiff_1mhz_mv = 0.5e3 * busdiff_pp
 print ripple_1mhz_ua n1_1mhz_mv vg_1mhz_mv vbusref_1mhz_mv outbus_1mhz_mv busdiff_1mhz_mv
 
 foreach source vdd vddr vddl vddb vdig
-  alter @$source[sin] = [ $&supply 0.05 10meg ]
+  alter $source sin = [ $&supply 0.05 10meg ]
 end
 tran 0.2n 1.5u
 meas tran iout10_pp pp i(vmeas) from = 1.2u to = 1.5u
 let ripple_10mhz_ua = 0.5e6 * iout10_pp
-print ripple_10mhz_ua
+* the supply's own period, 100 ns when the alter above took (an alter of @$source[sin] in
+* this loop once left every source at 1 MHz without a word)
+meas tran vdd_period trig v(vdd) val = $&supply rise = 2 targ v(vdd) val = $&supply rise = 3
+let supply_period_10mhz_ns = 1e9 * vdd_period
+print ripple_10mhz_ua supply_period_10mhz_ns
 .endc
 .end
