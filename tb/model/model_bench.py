@@ -147,6 +147,7 @@ def main():
     print(f"tau_ns = {values['TAU_NS']:.4f}")
     superposition = (sections["full_scale_ua"] * 1e-6 - model_current[255]) / LSB
     print(f"superposition_error_lsb = {superposition:.6f}")
+    print(f"model_full_scale_ua = {model_current[255] * 1e6:.4f}")
     print(f"model_dnl_lsb = {model.dnl_lsb:.6f}")
     print(f"model_inl_lsb = {model.inl_lsb:.6f}")
     print(f"model_step_min_lsb = {model.step_min_lsb:.6f}")
