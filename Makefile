@@ -122,12 +122,18 @@ CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity
 crossings: all
 	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 
-# datasheet figures at tt from the schematic: doc/linearity.png and doc/settling.png
+# datasheet figures, outside CI: the model bench at every corner (at tt it also runs the
+# linearity deck and writes the full-scale step) and the ripple sweep at tt, each on the
+# extracted ladder; doc/linearity.png, doc/settling.png and doc/ripple.png. Away from tt,
+# signoff sim exits 1 because the tt-only row model_agreement has no figure there, so the
+# loop goes on, and doc/plots.py stops on any file that a run did not write
+PLOTS_OUT ?= build/plots
 plots: all
-	sh tb/run_deck.sh tb/linearity.spice tt build/plots/linearity
-	sed 's/^\.endc/wrdata waves.txt i(vmeas)\n.endc/' tb/settling.spice > build/plots/settling_waves.spice
-	sh tb/run_deck.sh build/plots/settling_waves.spice tt build/plots/settling
-	python3 doc/plots.py build/plots/linearity/linearity_sweep.txt build/plots/settling/waves.txt doc
+	@for corner in $(CORNERS); do \
+	  signoff sim signoff/haald.toml model --corner $$corner --samples 0 -j 1 --out $(PLOTS_OUT)/model/$$corner || true; \
+	done
+	signoff sim signoff/records/haald_plots.toml ripple_sweep --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/ripple
+	python3 doc/plots.py $(PLOTS_OUT) doc
 
 # picture of the drawn ladder for the datasheet
 doc/ladder_layout.png: build/layout/haald_ladder.gds doc/ladder_layout.py

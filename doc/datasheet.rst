@@ -25,6 +25,10 @@ The division rests on symmetry, and the circuit is built to keep it:
   the ladder) rises with temperature, which keeps VG below its ceiling at the hot corners.
   With VG between 0.74 and 0.85 V and N1 near 0.09 to 0.12 V over the corners, the units
   stay in triode.
+* The classic divider drifts once its devices leave triode or run at low overdrive, so the
+  units are held at least 0.2 V above threshold where that is hardest, at ss, cold and
+  1.08 V: replica units at VG with source and drain on a bus read a smallest overdrive of
+  0.247 V at ss_cold and 0.341 V at tt (linearity bench, row ladder_overdrive).
 * OUTBUS and DUMPBUS are both held at the same VBUSREF of about 0.2 V, each by its own
   regulated cascode, so no leg sees a different end voltage when it is switched. A bus
   difference of 1 mV moves the largest DNL by about 0.9 LSB and the INL by about 2.6 LSB
@@ -79,9 +83,14 @@ Pins
 Characteristics
 ---------------
 
-Figures from ``signoff sim signoff/haald.toml`` at tt, ss_cold, ss_hot and ff_hot, one bench
-at one corner, with the extracted ladder and every other cell from its schematic (see the
-README for the runs and the pending list for what is not met).
+Each figure names its source: "extracted" is a transistor bench on the DAC with the
+extracted ladder (Magic's extraction with wiring capacitance) and every other cell from its
+schematic; "model" is the real-number model with its parameters from block runs at that
+corner; "RTL" and "flow" are the register's Icarus bench and its OpenROAD run. The runs are
+``signoff sim signoff/haald.toml BENCH --corner CORNER``, one bench at one corner, at tt,
+ss_cold, ss_hot and ff_hot, the same runs that ``signoff run`` makes in CI; the 30-seed
+figures come from the CI run before the code slots of the linearity bench were halved (see
+the README for the runs and the pending list for what is not met).
 
 .. list-table::
    :header-rows: 1
@@ -89,57 +98,131 @@ README for the runs and the pending list for what is not met).
    * - Parameter
      - tt
      - Range over corners
+     - Source
      - Bench
    * - Full scale, code 255
      - 512.0 uA
      - 505.4 to 514.6 uA
+     - extracted
      - function
    * - Zero-code current
      - 1.01 uA
      - 0.87 to 1.20 uA
+     - extracted
      - linearity
    * - DNL, INL (nominal)
-     - 0.051, 0.074 LSB
-     - up to 0.143, 0.177 LSB
+     - 0.051, 0.076 LSB
+     - up to 0.147, 0.180 LSB
+     - extracted
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
      - 0.166 LSB
      -
+     - extracted
+     - linearity
+   * - INL, 30 mismatch seeds at tt (stretch 0.5 LSB, missed)
+     - 2.03 LSB
+     -
+     - extracted
      - linearity
    * - Full-scale settling to 0.5 LSB
      - 62 to 171 ns
-     - up to 300 ns (ss_hot)
+     - up to 300 ns (ss_hot, missed)
+     - extracted
      - settling
-   * - Output ripple, 50 mV at 1 MHz on VDD
+   * - Output ripple, 50 mV at 1 MHz on the supplies
      - 0.44 uA
      - 0.36 to 0.60 uA
+     - extracted
+     - ripple
+   * - Output ripple, 50 mV at 10 MHz (stretch 1 uA, missed)
+     - 6.24 uA
+     - 5.58 to 9.14 uA
+     - extracted
      - ripple
    * - Full-scale change, IOUT 0.5 to 1.0 V
      - 0.004 LSB
      - up to 0.010 LSB
+     - extracted
      - compliance
    * - Supply current at code 128, without reference and output
      - 0.431 mA
      - 0.359 to 0.511 mA
+     - extracted
      - supply
    * - Start-up after a 10 us supply ramp
      - 5.9 us
      - up to 9.8 us
+     - extracted
      - startup
    * - VG, V(N1), V_L at code 255
      - 0.762 V, 0.115 V, 86 mV
      - 0.739 to 0.847 V, 0.094 to 0.115 V, 86 to 103 mV
+     - extracted
      - linearity
+   * - Smallest ladder overdrive
+     - 0.341 V
+     - 0.247 V (ss_cold) to 0.508 V
+     - extracted
+     - linearity
+   * - Full scale
+     - 511.4 uA
+     - 509.6 to 511.8 uA
+     - model
+     - model
+   * - DNL, INL
+     - 0.024, 0.019 LSB
+     - up to 0.113, 0.077 LSB
+     - model
+     - model
+   * - Full-scale settling (first order, time constant from the step deck)
+     - 171 ns (27.4 ns)
+     - 139 to 300 ns (22.3 to 48.1 ns)
+     - model
+     - model
+   * - Largest INL difference, model against transistors
+     - 0.086 LSB (code 11)
+     - (tt only)
+     - model and extracted
+     - model
+   * - Register checks failed, unknown outputs after reset
+     - 0, 0
+     - (no corner)
+     - RTL
+     - logic
+   * - Register route violations, slack slow and fast (5 % derate, 50 MHz)
+     - 0, 0.341 ns, 0.114 ns
+     - (one run)
+     - flow
+     - flow
 
 Figures
 -------
 
+``make plots`` draws the three curves below with doc/plots.py (matplotlib) from the model
+bench at each corner and a ripple sweep at tt, all on the extracted ladder; ``make
+layout-image`` draws the layout.
+
 .. image:: linearity.png
 
-INL and DNL at tt from the linearity bench on the schematic, the ladder's included
-(``make plots``, which needs matplotlib).
+INL and DNL against code: the linearity deck at tt (inside the model bench, extracted) and
+the model at each corner, its sections taken from block runs at that corner.
 
 .. image:: settling.png
 
-Output current after the full-scale steps at tt from the settling bench on the schematic,
-the ladder's included (``make plots``); the grey lines are the 0.5 LSB band.
+Output current after the full-scale steps at tt (the model bench's step deck, extracted),
+with the model's first-order step of the same time constant; the grey lines are the
+0.5 LSB band.
+
+.. image:: ripple.png
+
+Output ripple amplitude at code 128 against the frequency of a 50 mV sine on every supply,
+tt, extracted (tb/plots/ripple_sweep.spice, the ripple bench's surroundings); the dashed
+line is the specification's 1 uA. Each point runs 4 us plus two periods and reads the last
+two periods.
+
+.. image:: ladder_layout.png
+   :width: 100%
+
+The drawn ladder, 236 by 81 um (layout/haald_ladder.tcl; the page "Ladder layout" explains
+the array).

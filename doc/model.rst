@@ -48,7 +48,8 @@ At its corner it runs two decks of haald_core in the linearity bench's surroundi
 * tb/model/sections.spice holds codes 0, 85, 85 with each bit flipped in turn and 255, 20 us
   each, then ramps the load's supply under code 255. About 50 s at tt.
 * tb/model/step.spice steps the code from 0 to 255 and back through 200 ohm and measures
-  each step's settling as the settling bench does. About 65 s at tt.
+  each step's settling as the settling bench does, and writes the waveform for the
+  datasheet's figure. About 65 s at tt.
 
 The sections are taken about code 85 rather than from code 0, because the current at code 0
 sits about 0.1 uA (0.05 LSB) below the line through the other codes. Sections taken as one
@@ -68,9 +69,12 @@ deck, beside the two block decks, and compares the two INL curves code by code.
    * - Figure
      - Source
      - Meaning
+   * - model_full_scale_ua
+     - model
+     - the model's code-255 current; row model_full_scale
    * - model_dnl_lsb, model_inl_lsb, model_step_min_lsb
      - model
-     - DNL, INL and smallest step of the model's sweep
+     - DNL, INL and smallest step of the model's sweep; rows model_dnl and model_inl
    * - model_settle_ns
      - model
      - full-scale step of the model to 0.5 LSB
@@ -95,6 +99,22 @@ deck, beside the two block decks, and compares the two INL curves code by code.
 
 "Extracted" means the DAC with the extracted ladder and every other cell from its
 schematic, as in the rest of the datasheet.
+
+Rows of the model's own figures
+-------------------------------
+
+A slip that moves the model and the transistors together leaves model_agreement met, so the
+model's own full scale, DNL and INL are project rows at the specification's limits for the
+DAC (full scale 484.5 to 535.5 uA, DNL 0.8 LSB, INL 1.0 LSB) at every corner:
+model_full_scale, model_dnl and model_inl. Sign-off therefore runs the model bench at all
+four corners, and the linearity deck inside it at tt.
+
+The planted fault signoff/faults/core_msb_bits_crossed.patch crosses D6 and D7 at the switch
+drivers in haald_core, a wiring slip at the top level, so that D6 steers the 256 uA section.
+The sections deck then reads bit 6 at 2.00 and bit 7 at 0.50 of their weights, the model's
+full scale stays at 511.0 uA, and its DNL reads 128.0 LSB and its INL 64.0 LSB (signoff sim
+of the model bench at ss_cold on a copy with the patch applied); the fault names the row
+model_dnl.
 
 Register bench
 --------------
@@ -158,6 +178,11 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      - 0.152 LSB
      - 0.249 LSB
      - 0.321 LSB
+   * - Full scale (model)
+     - 511.4 uA
+     - 510.8 uA
+     - 509.6 uA
+     - 511.8 uA
    * - DNL, INL (model)
      - 0.024, 0.019 LSB
      - 0.037, 0.038 LSB
@@ -179,22 +204,22 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      - 0.0088 LSB
      - 0.0077 LSB
    * - DNL, INL (extracted, linearity deck)
-     - 0.051, 0.074 LSB
+     - 0.051, 0.076 LSB
      -
      -
      -
    * - Largest INL difference, model against extracted
-     - 0.085 LSB (code 19)
+     - 0.086 LSB (code 11)
      -
      -
      -
 
-The model bench took 4 min 45 s and 5 min 24 s in two runs at tt, where the linearity deck
-sets its length, and 2 min 6 s, 3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot,
-each on one thread. The row model_agreement is judged at tt alone, so sign-off runs the bench at tt
-only; the other columns come from runs of the bench by hand. The register's bench takes
-about 5 s.
+The columns come from the runs of ``make plots`` on this tree. The model bench took 3 min
+56 s at tt, where the linearity deck (10 us code slots) sets its length, and 2 min 6 s,
+3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot in earlier runs of the same block
+decks, each on one thread. Sign-off runs it at all four corners for the rows of the model's
+own figures. The register's bench takes about 5 s.
 
-The model matches the transistors' INL at tt to 0.085 LSB, which is about the
-transistors' own INL (0.074 LSB). Being a sum of sections, the model cannot hold the
+The model matches the transistors' INL at tt to 0.086 LSB, which is about the
+transistors' own INL (0.076 LSB). Being a sum of sections, the model cannot hold the
 0.05 LSB step between code 0 and code 1, so its largest difference falls at a low code.

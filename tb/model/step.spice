@@ -20,6 +20,9 @@ save i(vmeas)
 tran 0.1n 40u 0 5n
 let iout = i(vmeas)
 
+* the waveform, for the datasheet's figure of the full-scale step (make plots)
+wrdata step_waves.txt iout
+
 * each step against the mean of the last microsecond of its hold, as in the settling bench
 meas tran final_up avg iout from = 29u to = 30u
 let error_up = abs(iout - final_up)

@@ -30,13 +30,13 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| DNL, nominal | 0.8 LSB | 0.051 | 0.143 (ff_hot) | linearity | met |
-| INL, nominal | 1.0 LSB | 0.074 | 0.177 (ss_hot) | linearity | met |
-| Smallest step, 30 mismatch seeds | 0 LSB | 0.166 | 0.166 (tt) | linearity | met |
-| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 2.030 | 2.030 (tt) | linearity | missed, stretch |
+| DNL, nominal | 0.8 LSB | 0.051 | 0.147 (ff_hot) | linearity | met |
+| INL, nominal | 1.0 LSB | 0.076 | 0.180 (ss_hot) | linearity | met |
+| Smallest step, 30 mismatch seeds (20 us slots) | 0 LSB | 0.166 | 0.166 (tt) | linearity | met |
+| INL, 30 mismatch seeds (stretch, 20 us slots) | 0.5 LSB | 2.030 | 2.030 (tt) | linearity | missed, stretch, pending |
 | Full-scale settling | 200 ns | 62 to 171 | 300 (ss_hot) | settling | missed at ss_hot, pending |
 | Ripple, 50 mV at 1 MHz | 1.0 uA | 0.437 | 0.600 (ss_hot) | ripple | met |
-| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 0.345 | 0.476 (ss_hot) | ripple | met |
+| Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 6.24 | 9.14 (ss_hot) | ripple | missed, stretch, pending |
 | Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.004 | 0.010 (ss_hot) | compliance | met |
 | Supply current, code 128 | 0.5 mA | 0.431 | (tt only) | supply | met |
 | Full scale at tt | 499.8 to 520.2 uA | 512.0 | (tt only) | function | met |
@@ -44,25 +44,39 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Output loop phase margin | 45 deg | 61.2 | 58.5 (ff_hot) | loop | met |
 | Dump loop phase margin | 45 deg | 53.9 | 50.5 (ff_hot) | loop | met |
 | Start-up | 20 us | 5.9 | 9.8 (ss_cold) | startup | met |
-| Smallest step, nominal (project row) | 0 LSB | 0.964 | 0.897 (ff_hot) | linearity | met |
+| Smallest step, nominal (project row) | 0 LSB | 0.965 | 0.902 (ff_hot) | linearity | met |
 | Ladder overdrive (project row) | 0.2 V | 0.341 | 0.247 (ss_cold) | linearity | met |
-| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.265 (ss_hot) | linearity | met |
+| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.266 (ss_hot) | linearity | met |
 | IOUTB open against tied (project row) | 0.5 LSB | 0.0004 | 0.0023 (ss_cold) | open_dump | met |
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
-| Model against transistors | 0.25 LSB | 0.085 | (tt only) | model | met |
+| Model against transistors | 0.25 LSB | 0.086 | (tt only) | model | met |
+| Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model | met |
+| Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model | met |
+| Model INL (project row) | 1.0 LSB | 0.019 | 0.077 (ff_hot) | model | met |
 | Register bench, failed checks | 0 | 0 | (no corner) | logic | met |
 | Register reset, unknown outputs | 0 | 0 | (no corner) | logic | met |
 | Register route violations | 0 | 0 | (one run) | flow | met |
 | Register slack, slow corner, 5 % derate | 0 ns | 0.341 | (one run) | flow | met |
 | Register slack, fast corner, 5 % derate | 0 ns | 0.114 | (one run) | flow | met |
 
-The model row compares the INL of the real-number model, whose parameters come from two
-short block runs at tt, with the INL of the linearity deck at every code; the page
-"Real-number model" describes both benches. The register's bench runs in Icarus with no
+The linearity bench holds each code 10 us since the model bench joined CI (20 us before);
+the two 30-seed rows above come from the last CI run with 20 us slots, and the page
+"Architecture" gives the difference between the two slot lengths at each corner (at most
+0.014 LSB of DNL or INL). The model row compares the INL of the real-number model, whose
+parameters come from two short block runs at tt, with the INL of the linearity deck at
+every code; the model's own full scale, DNL and INL are project rows at the
+specification's limits at every corner, and the planted slip of crossing D6 and D7 at the
+switch drivers is caught by the model's DNL row (128 LSB). The page "Real-number model"
+describes both benches. The register's bench runs in Icarus with no
 corner, and its planted fault (a synchronous reset in place of the asynchronous one) is
 caught by the reset row.
+
+The ripple bench ran its 10 MHz case at 1 MHz until this version (an ngspice alter that did
+nothing, see the page "Design failures"), so the 10 MHz stretch row, once read as met, is missed:
+at 10 MHz the bus loops have no gain left, and half of the figure at tt is the fixture's
+1 pF at IOUT following the load's own rippling supply.
 
 The supply row is judged at tt only; the same bench reads 0.359 mA at ss_cold, 0.361 mA at
 ss_hot and 0.511 mA at ff_hot. The planted circuit fault (the bus reference's fast-charge
@@ -142,7 +156,7 @@ reason. Other targets, outside CI: `make offset` (the record above), `make cross
 record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
 extracted), `make flow` (the register through the stock OpenROAD flow, also run by CI as
 the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
-`make plots` (the datasheet's figures) and `make layout-image` (the layout picture).
+`make plots` (the datasheet's figures from the model bench at every corner and a ripple sweep at tt, on the extracted ladder; needs matplotlib) and `make layout-image` (the layout picture).
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
 measured by a script of the project's own as well. They are not: signoff's drc runs the
