@@ -122,15 +122,15 @@ CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity
 crossings: all
 	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 
-# datasheet figures, outside CI: the model bench at every corner (at tt it also runs the
-# linearity deck and writes the full-scale step) and the ripple sweep at tt, each on the
-# extracted ladder; doc/linearity.png, doc/settling.png and doc/ripple.png. Away from tt,
-# signoff sim exits 1 because the tt-only row model_agreement has no figure there, so the
-# loop goes on, and doc/plots.py stops on any file that a run did not write
+# datasheet figures, outside CI: the model bench at tt (with the linearity deck and the
+# full-scale step), the model's own bench at the other corners and the ripple sweep at tt,
+# each on the extracted ladder; doc/linearity.png, doc/settling.png and doc/ripple.png
 PLOTS_OUT ?= build/plots
+PLOT_CORNERS := ss_cold ss_hot ff_hot
 plots: all
-	@for corner in $(CORNERS); do \
-	  signoff sim signoff/haald.toml model --corner $$corner --samples 0 -j 1 --out $(PLOTS_OUT)/model/$$corner || true; \
+	signoff sim signoff/haald.toml model --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/model/tt
+	@for corner in $(PLOT_CORNERS); do \
+	  signoff sim signoff/haald.toml model_corners --corner $$corner --samples 0 -j 1 --out $(PLOTS_OUT)/model/$$corner || exit 1; \
 	done
 	signoff sim signoff/records/haald_plots.toml ripple_sweep --corner tt --samples 0 -j 1 --out $(PLOTS_OUT)/ripple
 	python3 doc/plots.py $(PLOTS_OUT) doc

@@ -275,8 +275,11 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
 * tb/offset.spice, run by `make offset`, moves the dump loop's reference by -0.5, 0 and
   +0.5 mV through a source in series with its sense pin, outside CI.
 * model runs two short block decks of haald_core for the real-number model's parameters,
-  sweeps the model in Icarus, and at tt compares its INL with the linearity deck's (page
-  "Real-number model").
+  sweeps the model in Icarus, and compares its INL with the linearity deck's, at tt for
+  model_agreement; model_corners is the same without the linearity deck, at every corner
+  for the model's own rows (page "Real-number model").
+* tb/plots/ripple_sweep.spice, run by `make plots`, repeats the ripple bench from 100 kHz
+  to 50 MHz at tt for the datasheet, outside CI.
 * logic is the register's self-checking bench in Icarus around rtl/haald_ctrl.sv and the
   model, with a reset test.
 * tb/blocks/ holds block benches of haald_bias and haald_regcas, run by
@@ -298,4 +301,7 @@ stability_mirror, stability_vg_servo and stability_vg_buffer (each at least 45 d
 every corner), monotonic_nominal (the smallest step of the linearity sweep at least 0 LSB
 at every corner on nominal devices, since the locked monotonic row covers typical only)
 and ladder_overdrive (the smallest vgs - vth of the 33 ladder units at codes 0 and 255,
-at least 0.2 V at every corner).
+at least 0.2 V at every corner). The real-number model's own full scale, DNL and INL
+(model_full_scale, model_dnl, model_inl) are held to the specification's limits for the
+DAC at every corner, so that a slip which moves the model and the transistors together
+still fails a row.

@@ -169,17 +169,17 @@ the README for the runs and the pending list for what is not met).
      - 511.4 uA
      - 509.6 to 511.8 uA
      - model
-     - model
+     - model, model_corners
    * - DNL, INL
      - 0.024, 0.019 LSB
      - up to 0.113, 0.077 LSB
      - model
-     - model
+     - model, model_corners
    * - Full-scale settling (first order, time constant from the step deck)
      - 171 ns (27.4 ns)
      - 139 to 300 ns (22.3 to 48.1 ns)
      - model
-     - model
+     - model, model_corners
    * - Largest INL difference, model against transistors
      - 0.086 LSB (code 11)
      - (tt only)
@@ -199,14 +199,15 @@ the README for the runs and the pending list for what is not met).
 Figures
 -------
 
-``make plots`` draws the three curves below with doc/plots.py (matplotlib) from the model
-bench at each corner and a ripple sweep at tt, all on the extracted ladder; ``make
+``make plots`` draws the three curves below with doc/plots.py (matplotlib) from the model's
+benches at each corner and a ripple sweep at tt, all on the extracted ladder; ``make
 layout-image`` draws the layout.
 
 .. image:: linearity.png
 
 INL and DNL against code: the linearity deck at tt (inside the model bench, extracted) and
-the model at each corner, its sections taken from block runs at that corner.
+the model at each corner (the model bench at tt, model_corners elsewhere), its sections
+taken from block runs at that corner.
 
 .. image:: settling.png
 

@@ -106,15 +106,19 @@ Rows of the model's own figures
 A slip that moves the model and the transistors together leaves model_agreement met, so the
 model's own full scale, DNL and INL are project rows at the specification's limits for the
 DAC (full scale 484.5 to 535.5 uA, DNL 0.8 LSB, INL 1.0 LSB) at every corner:
-model_full_scale, model_dnl and model_inl. Sign-off therefore runs the model bench at all
-four corners, and the linearity deck inside it at tt.
+model_full_scale, model_dnl and model_inl. They read the bench model_corners, the same
+script with --model-only: the two block decks side by side, then the model's sweep, without
+the linearity deck (1 min 18 s at ss_hot). Sign-off runs it at all four corners, and the
+bench model, with the linearity deck, at tt alone for model_agreement; at tt the two block
+decks therefore run twice.
 
 The planted fault signoff/faults/core_msb_bits_crossed.patch crosses D6 and D7 at the switch
 drivers in haald_core, a wiring slip at the top level, so that D6 steers the 256 uA section.
 The sections deck then reads bit 6 at 2.00 and bit 7 at 0.50 of their weights, the model's
 full scale stays at 511.0 uA, and its DNL reads 128.0 LSB and its INL 64.0 LSB (signoff sim
-of the model bench at ss_cold on a copy with the patch applied); the fault names the row
-model_dnl.
+of the model bench at ss_cold on a copy with the patch applied, before the model's rows
+moved to model_corners, which runs the same decks); the fault names the row model_dnl, so
+sign-off simulates model_corners alone under it.
 
 Register bench
 --------------
@@ -135,8 +139,8 @@ current (reset_unknowns = 9), and the bench reports 5 failed checks.
 Results
 -------
 
-Each column is one run of ``signoff sim signoff/haald.toml model --corner CORNER --samples 0``
-on this tree. Sections, keep-alive, conductance and settling come from the block decks
+Each column is one run of ``signoff sim signoff/haald.toml BENCH --corner CORNER --samples 0``
+on this tree, BENCH being model at tt and model_corners elsewhere. Sections, keep-alive, conductance and settling come from the block decks
 (extracted ladder, other cells from schematics), the DNL, INL, settling and compliance of
 the model from its sweep in Icarus, and the comparison from the linearity deck at tt.
 
@@ -214,11 +218,10 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      -
      -
 
-The columns come from the runs of ``make plots`` on this tree. The model bench took 3 min
-56 s at tt, where the linearity deck (10 us code slots) sets its length, and 2 min 6 s,
-3 min 2 s and 2 min 32 s at ss_cold, ss_hot and ff_hot in earlier runs of the same block
-decks, each on one thread. Sign-off runs it at all four corners for the rows of the model's
-own figures. The register's bench takes about 5 s.
+The columns come from ``make plots`` on this tree: the bench model at tt and model_corners
+at the other three corners. The model bench took 3 min 56 s at tt, where the linearity deck
+(10 us code slots) sets its length; model_corners took 1 min 18 s at ss_hot, each deck on
+one thread. The register's bench takes about 5 s.
 
 The model matches the transistors' INL at tt to 0.086 LSB, which is about the
 transistors' own INL (0.076 LSB). Being a sum of sections, the model cannot hold the

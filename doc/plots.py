@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
 """Draws the datasheet's figures from bench output: doc/plots.py RUNS OUTDIR.
 
-RUNS is the folder that `make plots` fills: model/CORNER/ holds the model bench's run at each
-corner (its model_sweep.txt, and at tt the linearity deck's linearity_sweep.txt and the step
-deck's step_waves.txt and step.txt), and ripple/ the ripple sweep at tt. The PNGs in doc/
+RUNS is the folder that `make plots` fills: model/tt/ holds the model bench's run at tt (the
+model's model_sweep.txt, the linearity deck's linearity_sweep.txt and the step deck's
+step_waves.txt and step.txt), model/CORNER/ the model_corners bench's run at each other
+corner (its model_sweep.txt), and ripple/ the ripple sweep at tt. The PNGs in doc/
 were made this way and are committed with this script.
 """
 
@@ -24,8 +25,9 @@ LSB = 2e-6
 
 
 def run_file(runs, corner, name):
-    """A file of the model bench's run at a corner; signoff sim keeps it under spec/model/CORNER."""
-    path = runs / "model" / corner / "spec" / "model" / corner / name
+    """A file of the model's run at a corner; signoff sim keeps it under spec/BENCH/CORNER."""
+    bench = "model" if corner == "tt" else "model_corners"
+    path = runs / "model" / corner / "spec" / bench / corner / name
     if not path.is_file():
         sys.exit(f"plots: no {path}")
     return path

@@ -114,30 +114,38 @@ def run_model(values, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner = os.environ["SIGNOFF_CORNER"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    names = ["model/sections.spice", "model/step.spice"] + ["linearity.spice"] * (corner == "tt")
+    # bench model: the model against the linearity deck, whose sweep runs beside the two block
+    # decks (two ngspice at most); bench model_corners (--model-only): the two block decks side
+    # by side and the model's own figures
+    against_linearity = "--model-only" not in sys.argv[1:]
+    names = ["model/sections.spice", "model/step.spice"] + ["linearity.spice"] * against_linearity
     decks = {name: compose(ROOT / "tb" / name, folder, header, netlist) for name in names}
 
-    # the transistors' sweep runs beside the two block runs, so two ngspice at most
-    linearity = start(decks["linearity.spice"], folder) if corner == "tt" else None
+    runs = {}
     try:
-        sections_run = start(decks["model/sections.spice"], folder)
-        finish(sections_run, decks["model/sections.spice"], folder, ["sections.txt"])
-        step_run = start(decks["model/step.spice"], folder)
-        finish(step_run, decks["model/step.spice"], folder, ["step.txt"])
+        runs["model/sections.spice"] = start(decks["model/sections.spice"], folder)
+        if against_linearity:
+            runs["linearity.spice"] = start(decks["linearity.spice"], folder)
+            finish(runs["model/sections.spice"], decks["model/sections.spice"], folder, ["sections.txt"])
+            runs["model/step.spice"] = start(decks["model/step.spice"], folder)
+        else:
+            runs["model/step.spice"] = start(decks["model/step.spice"], folder)
+            finish(runs["model/sections.spice"], decks["model/sections.spice"], folder, ["sections.txt"])
+        finish(runs["model/step.spice"], decks["model/step.spice"], folder, ["step.txt"])
         sections = read_pairs(folder / "sections.txt", SECTION_NAMES)
         step = read_pairs(folder / "step.txt", STEP_NAMES)
         values, settle_ns = parameters(sections, step)
         model_current, model_figures = run_model(values, folder)
         model = analyse(model_current)
-        if linearity:
-            finish(linearity, decks["linearity.spice"], folder, ["linearity_sweep.txt"])
+        if against_linearity:
+            finish(runs["linearity.spice"], decks["linearity.spice"], folder, ["linearity_sweep.txt"])
             extracted = analyse(read_sweep(folder / "linearity_sweep.txt"))
     finally:
-        if linearity and linearity.poll() is None:
-            linearity.kill()
+        for process in runs.values():
+            if process.poll() is None:
+                process.kill()
 
     for bit in range(8):
         print(f"section{bit}_ratio = {values[f'SECTION{bit}'] / (LSB * 2 ** bit):.6f}")
@@ -153,7 +161,7 @@ def main():
     print(f"model_step_min_lsb = {model.step_min_lsb:.6f}")
     for name, value in model_figures.items():
         print(f"{name} = {value:.6f}")
-    if linearity:
+    if against_linearity:
         difference = [abs(a - b) for a, b in zip(model.inl, extracted.inl)]
         worst = max(range(256), key=difference.__getitem__)
         print(f"extracted_dnl_lsb = {extracted.dnl_lsb:.6f}")

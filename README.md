@@ -52,9 +52,9 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
 | Model against transistors | 0.25 LSB | 0.086 | (tt only) | model | met |
-| Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model | met |
-| Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model | met |
-| Model INL (project row) | 1.0 LSB | 0.019 | 0.077 (ff_hot) | model | met |
+| Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model_corners | met |
+| Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model_corners | met |
+| Model INL (project row) | 1.0 LSB | 0.019 | 0.077 (ff_hot) | model_corners | met |
 | Register bench, failed checks | 0 | 0 | (no corner) | logic | met |
 | Register reset, unknown outputs | 0 | 0 | (no corner) | logic | met |
 | Register route violations | 0 | 0 | (one run) | flow | met |
@@ -156,7 +156,7 @@ reason. Other targets, outside CI: `make offset` (the record above), `make cross
 record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
 extracted), `make flow` (the register through the stock OpenROAD flow, also run by CI as
 the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
-`make plots` (the datasheet's figures from the model bench at every corner and a ripple sweep at tt, on the extracted ladder; needs matplotlib) and `make layout-image` (the layout picture).
+`make plots` (the datasheet's figures from the model's benches at every corner and a ripple sweep at tt, on the extracted ladder; needs matplotlib) and `make layout-image` (the layout picture).
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
 measured by a script of the project's own as well. They are not: signoff's drc runs the
