@@ -275,9 +275,10 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
 * tb/offset.spice, run by `make offset`, moves the dump loop's reference by -0.5, 0 and
   +0.5 mV through a source in series with its sense pin, outside CI.
 * model runs two short block decks of haald_core for the real-number model's parameters,
-  sweeps the model in Icarus, and compares its INL with the linearity deck's, at tt for
-  model_agreement; model_corners is the same without the linearity deck, at every corner
-  for the model's own rows (page "Real-number model").
+  sweeps the model in Icarus, and compares its INL with the transistors' staircase, the
+  linearity bench's run in two halves side by side, at tt for model_agreement;
+  model_corners is the same without the staircase, at every corner for the model's own
+  rows (page "Real-number model").
 * tb/plots/ripple_sweep.spice, run by `make plots`, repeats the ripple bench from 100 kHz
   to 50 MHz at tt for the datasheet, outside CI.
 * logic is the register's self-checking bench in Icarus around rtl/haald_ctrl.sv and the

@@ -181,7 +181,7 @@ the README for the runs and the pending list for what is not met).
      - model
      - model, model_corners
    * - Largest INL difference, model against transistors
-     - 0.086 LSB (code 11)
+     - 0.085 LSB (code 11)
      - (tt only)
      - model and extracted
      - model
@@ -205,7 +205,7 @@ layout-image`` draws the layout.
 
 .. image:: linearity.png
 
-INL and DNL against code: the linearity deck at tt (inside the model bench, extracted) and
+INL and DNL against code: the transistors' staircase at tt (inside the model bench, extracted) and
 the model at each corner (the model bench at tt, model_corners elsewhere), its sections
 taken from block runs at that corner.
 

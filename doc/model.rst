@@ -47,9 +47,9 @@ At its corner it runs two decks of haald_core in the linearity bench's surroundi
 
 * tb/model/sections.spice holds codes 0, 85, 85 with each bit flipped in turn and 255, 20 us
   each, then ramps the load's supply under code 255. About 50 s at tt.
-* tb/model/step.spice steps the code from 0 to 255 and back through 200 ohm and measures
-  each step's settling as the settling bench does, and writes the waveform for the
-  datasheet's figure. About 65 s at tt.
+* tb/model/step.spice steps the code from 0 to 255 at 5 us and back at 15 us through
+  200 ohm, measures each step's settling as the settling bench does, and writes the
+  waveform for the datasheet's figure. About 40 s at tt.
 
 The sections are taken about code 85 rather than from code 0, because the current at code 0
 sits about 0.1 uA (0.05 LSB) below the line through the other codes. Sections taken as one
@@ -59,8 +59,15 @@ code-255 current and the model's INL 0.186 LSB from the transistors' at code 192
 
 The model then sweeps the 256 codes in Icarus (tb/model/haald_model_sweep.sv) with its
 output voltage held at OUTPUT_VOLTAGE, so the conductance term is zero in the sweep, and
-python/haald_lin turns the sweep into DNL and INL. At tt the bench also runs the linearity
-deck, beside the two block decks, and compares the two INL curves code by code.
+python/haald_lin turns the sweep into DNL and INL. The bench model also runs the
+transistors' staircase and compares the two INL curves code by code. The staircase is the
+linearity bench's, in two halves side by side (tb/model/staircase.spice): bits 0 to 6 step
+through the first 128 slots of tb/codes_gray.spice, 10 us each, while bit 7 sits at 0 in
+one run and at VDD in the other, so the two runs together hold every code once. Each half
+takes about half of the linearity deck's time, and at tt the two halves gave DNL 0.051 and
+INL 0.076 LSB, the linearity bench's own figures to 0.0002 LSB. The halves are there for CI
+time: sign-off starts this bench after the linearity bench's 34 runs, and with the whole
+staircase in one run it was the last job to finish, about 70 s after all others.
 
 .. list-table::
    :header-rows: 1
@@ -92,10 +99,10 @@ deck, beside the two block decks, and compares the two INL curves code by code.
      - measured code-255 current less the model's
    * - extracted_dnl_lsb, extracted_inl_lsb
      - extracted
-     - the linearity deck's DNL and INL (tt only)
+     - the transistors' staircase's DNL and INL (bench model)
    * - inl_error_lsb, inl_error_code
      - both
-     - largest difference of the two INL curves, and its code (tt only); row model_agreement
+     - largest difference of the two INL curves, and its code (bench model); row model_agreement
 
 "Extracted" means the DAC with the extracted ladder and every other cell from its
 schematic, as in the rest of the datasheet.
@@ -108,9 +115,9 @@ model's own full scale, DNL and INL are project rows at the specification's limi
 DAC (full scale 484.5 to 535.5 uA, DNL 0.8 LSB, INL 1.0 LSB) at every corner:
 model_full_scale, model_dnl and model_inl. They read the bench model_corners, the same
 script with --model-only: the two block decks side by side, then the model's sweep, without
-the linearity deck (1 min 18 s at ss_hot). Sign-off runs it at all four corners, and the
-bench model, with the linearity deck, at tt alone for model_agreement; at tt the two block
-decks therefore run twice.
+the staircase (54 s at ss_hot). Sign-off runs it at all four corners, and the bench model,
+with the staircase, at tt alone for model_agreement; at tt the two block decks therefore
+run twice.
 
 The planted fault signoff/faults/core_msb_bits_crossed.patch crosses D6 and D7 at the switch
 drivers in haald_core, a wiring slip at the top level, so that D6 steers the 256 uA section.
@@ -142,7 +149,7 @@ Results
 Each column is one run of ``signoff sim signoff/haald.toml BENCH --corner CORNER --samples 0``
 on this tree, BENCH being model at tt and model_corners elsewhere. Sections, keep-alive, conductance and settling come from the block decks
 (extracted ladder, other cells from schematics), the DNL, INL, settling and compliance of
-the model from its sweep in Icarus, and the comparison from the linearity deck at tt.
+the model from its sweep in Icarus, and the comparison from the transistors' staircase at tt.
 
 .. list-table::
    :header-rows: 1
@@ -168,7 +175,7 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      - 35.1 nS
      - 30.8 nS
    * - Full-scale settling, blocks (extracted)
-     - 170.7 ns
+     - 170.6 ns
      - 139.0 ns
      - 300.0 ns
      - 170.2 ns
@@ -198,31 +205,31 @@ the model from its sweep in Icarus, and the comparison from the linearity deck a
      - 0.939 LSB
      - 0.983 LSB
    * - Full-scale settling (model)
-     - 170.7 ns
+     - 170.5 ns
      - 138.6 ns
      - 300.3 ns
-     - 170.2 ns
+     - 170.4 ns
    * - Full-scale change, IOUT 0.5 to 1.0 V (model)
      - 0.0036 LSB
      - 0.0053 LSB
      - 0.0088 LSB
      - 0.0077 LSB
-   * - DNL, INL (extracted, linearity deck)
+   * - DNL, INL (extracted, transistors' staircase)
      - 0.051, 0.076 LSB
      -
      -
      -
    * - Largest INL difference, model against extracted
-     - 0.086 LSB (code 11)
+     - 0.085 LSB (code 11)
      -
      -
      -
 
 The columns come from ``make plots`` on this tree: the bench model at tt and model_corners
-at the other three corners. The model bench took 3 min 56 s at tt, where the linearity deck
-(10 us code slots) sets its length; model_corners took 1 min 18 s at ss_hot, each deck on
-one thread. The register's bench takes about 5 s.
+at the other three corners. The model bench took 1 min 59 s at tt, where the staircase's
+halves set its length, and model_corners 54 s at ss_hot, each deck on one thread. The
+register's bench takes about 5 s.
 
-The model matches the transistors' INL at tt to 0.086 LSB, which is about the
+The model matches the transistors' INL at tt to 0.085 LSB, which is about the
 transistors' own INL (0.076 LSB). Being a sum of sections, the model cannot hold the
 0.05 LSB step between code 0 and code 1, so its largest difference falls at a low code.

@@ -2,7 +2,7 @@
 """Draws the datasheet's figures from bench output: doc/plots.py RUNS OUTDIR.
 
 RUNS is the folder that `make plots` fills: model/tt/ holds the model bench's run at tt (the
-model's model_sweep.txt, the linearity deck's linearity_sweep.txt and the step deck's
+model's model_sweep.txt, the transistors' staircase_sweep.txt and the step deck's
 step_waves.txt and step.txt), model/CORNER/ the model_corners bench's run at each other
 corner (its model_sweep.txt), and ripple/ the ripple sweep at tt. The PNGs in doc/
 were made this way and are committed with this script.
@@ -34,7 +34,7 @@ def run_file(runs, corner, name):
 
 
 def linearity(runs, out):
-    extracted = analyse(read_sweep(run_file(runs, "tt", "linearity_sweep.txt")))
+    extracted = analyse(read_sweep(run_file(runs, "tt", "staircase_sweep.txt")))
     codes = numpy.arange(256)
     figure, axes = plt.subplots(2, 1, figsize=(6.5, 5), sharex=True)
     axes[0].plot(codes, extracted.inl, color="black", lw=1.4, label="tt, extracted ladder")
@@ -49,7 +49,7 @@ def linearity(runs, out):
     axes[0].legend(fontsize=7, ncol=3)
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle("Linearity: linearity deck at tt and the model at each corner (model bench)",
+    figure.suptitle("Linearity: transistors at tt and the model at each corner (model bench)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(out / "linearity.png", dpi=80)
@@ -76,8 +76,8 @@ def settling(runs, out):
         sys.exit("plots: no tau_ns in the model bench's log at tt")
     figure, axes = plt.subplots(1, 2, figsize=(7, 3))
     for axis, start, final, before, title in (
-            (axes[0], 20e-6, step["final_up_A"], step["final_down_A"], "code 0 to 255"),
-            (axes[1], 30e-6, step["final_down_A"], step["final_up_A"], "code 255 to 0")):
+            (axes[0], 5e-6, step["final_up_A"], step["final_down_A"], "code 0 to 255"),
+            (axes[1], 15e-6, step["final_down_A"], step["final_up_A"], "code 255 to 0")):
         window = (time > start - 20e-9) & (time < start + 500e-9)
         axis.plot((time[window] - start) * 1e9, (current[window] - final) * 1e6, lw=1,
                   label="transistors, extracted ladder")

@@ -23,15 +23,17 @@ class BenchError(Exception):
     pass
 
 
-def compose(deck, folder, header, netlist):
-    """The deck with the corner's header and the bench's cells, and its includes made absolute."""
+def compose(deck, folder, header, netlist, extra=()):
+    """The deck with the corner's header, the bench's cells and any extra lines, and its includes
+    made absolute."""
     lines = Path(deck).read_text().split("\n")
-    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
+    body = [lines[0], f'.include "{header}"', f'.include "{netlist}"', *extra]
     for line in lines[1:]:
         match = re.match(r"(?i)\.include\s+(\S+)\s*$", line)
         if match:
             line = f'.include "{(Path(deck).parent / match[1]).resolve()}"'
         body.append(line)
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / Path(deck).name
     path.write_text("\n".join(body))
     return path
@@ -116,32 +118,43 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     folder.mkdir(parents=True, exist_ok=True)
 
-    # bench model: the model against the linearity deck, whose sweep runs beside the two block
-    # decks (two ngspice at most); bench model_corners (--model-only): the two block decks side
-    # by side and the model's own figures
-    against_linearity = "--model-only" not in sys.argv[1:]
-    names = ["model/sections.spice", "model/step.spice"] + ["linearity.spice"] * against_linearity
-    decks = {name: compose(ROOT / "tb" / name, folder, header, netlist) for name in names}
+    # bench model: the model against the transistors' staircase, run in two halves (codes 0 to
+    # 127 and 128 to 255) beside the two block decks, three ngspice at most; bench
+    # model_corners (--model-only): the two block decks side by side and the model's own figures
+    against_transistors = "--model-only" not in sys.argv[1:]
+    block = {name: compose(ROOT / "tb" / name, folder, header, netlist)
+             for name in ("model/sections.spice", "model/step.spice")}
+    halves = {}
+    if against_transistors:
+        for half, msb in (("lower", "0"), ("upper", "{vdd}")):
+            halves[half] = compose(ROOT / "tb/model/staircase.spice", folder / half, header, netlist,
+                                   [f".param msb = {msb}"])
 
     runs = {}
     try:
-        runs["model/sections.spice"] = start(decks["model/sections.spice"], folder)
-        if against_linearity:
-            runs["linearity.spice"] = start(decks["linearity.spice"], folder)
-            finish(runs["model/sections.spice"], decks["model/sections.spice"], folder, ["sections.txt"])
-            runs["model/step.spice"] = start(decks["model/step.spice"], folder)
+        for half, deck in halves.items():
+            runs[half] = start(deck, folder / half)
+        runs["sections"] = start(block["model/sections.spice"], folder)
+        if against_transistors:
+            finish(runs["sections"], block["model/sections.spice"], folder, ["sections.txt"])
+            runs["step"] = start(block["model/step.spice"], folder)
         else:
-            runs["model/step.spice"] = start(decks["model/step.spice"], folder)
-            finish(runs["model/sections.spice"], decks["model/sections.spice"], folder, ["sections.txt"])
-        finish(runs["model/step.spice"], decks["model/step.spice"], folder, ["step.txt"])
+            runs["step"] = start(block["model/step.spice"], folder)
+            finish(runs["sections"], block["model/sections.spice"], folder, ["sections.txt"])
+        finish(runs["step"], block["model/step.spice"], folder, ["step.txt"])
         sections = read_pairs(folder / "sections.txt", SECTION_NAMES)
         step = read_pairs(folder / "step.txt", STEP_NAMES)
         values, settle_ns = parameters(sections, step)
         model_current, model_figures = run_model(values, folder)
         model = analyse(model_current)
-        if against_linearity:
-            finish(runs["linearity.spice"], decks["linearity.spice"], folder, ["linearity_sweep.txt"])
-            extracted = analyse(read_sweep(folder / "linearity_sweep.txt"))
+        if against_transistors:
+            lines = []
+            for half, deck in halves.items():
+                finish(runs[half], deck, folder / half, ["staircase.txt"])
+                lines += (folder / half / "staircase.txt").read_text().split("\n")
+            # both halves in one file; read_sweep stops on a missing or repeated code
+            (folder / "staircase_sweep.txt").write_text("\n".join(lines))
+            transistors = analyse(read_sweep(folder / "staircase_sweep.txt"))
     finally:
         for process in runs.values():
             if process.poll() is None:
@@ -161,11 +174,11 @@ def main():
     print(f"model_step_min_lsb = {model.step_min_lsb:.6f}")
     for name, value in model_figures.items():
         print(f"{name} = {value:.6f}")
-    if against_linearity:
-        difference = [abs(a - b) for a, b in zip(model.inl, extracted.inl)]
+    if against_transistors:
+        difference = [abs(a - b) for a, b in zip(model.inl, transistors.inl)]
         worst = max(range(256), key=difference.__getitem__)
-        print(f"extracted_dnl_lsb = {extracted.dnl_lsb:.6f}")
-        print(f"extracted_inl_lsb = {extracted.inl_lsb:.6f}")
+        print(f"extracted_dnl_lsb = {transistors.dnl_lsb:.6f}")
+        print(f"extracted_inl_lsb = {transistors.inl_lsb:.6f}")
         print(f"inl_error_code = {worst}")
         print(f"inl_error_lsb = {difference[worst]:.6f}")
     return 0

@@ -51,7 +51,7 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
-| Model against transistors | 0.25 LSB | 0.086 | (tt only) | model | met |
+| Model against transistors | 0.25 LSB | 0.085 | (tt only) | model | met |
 | Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model_corners | met |
 | Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model_corners | met |
 | Model INL (project row) | 1.0 LSB | 0.019 | 0.077 (ff_hot) | model_corners | met |
@@ -65,8 +65,8 @@ The linearity bench holds each code 10 us since the model bench joined CI (20 us
 the two 30-seed rows above come from the last CI run with 20 us slots, and the page
 "Architecture" gives the difference between the two slot lengths at each corner (at most
 0.014 LSB of DNL or INL). The model row compares the INL of the real-number model, whose
-parameters come from two short block runs at tt, with the INL of the linearity deck at
-every code; the model's own full scale, DNL and INL are project rows at the
+parameters come from two short block runs at tt, with the INL of the transistors'
+staircase (the linearity bench's, run in two halves) at every code; the model's own full scale, DNL and INL are project rows at the
 specification's limits at every corner, and the planted slip of crossing D6 and D7 at the
 switch drivers is caught by the model's DNL row (128 LSB). The page "Real-number model"
 describes both benches. The register's bench runs in Icarus with no
