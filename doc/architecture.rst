@@ -264,7 +264,13 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
   ss_hot and 0.096 at ff_hot (standard deviation 0.008 to 0.024 LSB), with no trend in the
   size of the bit that had just switched; ngspice's relative tolerance of 1e-4 on a 500 uA
   current is 0.025 LSB. DNL and INL moved by at most 0.014 LSB. Slower code edges of
-  100 ns and 1 us stopped with "timestep too small" at the bandgap's PNP.
+  100 ns and 1 us stopped with "timestep too small" at the bandgap's PNP. The deck also sets
+  ngspice's xmu to 0.3 (0.5 is plain trapezoidal), which damps the ringing after each edge:
+  a run at tt took 25667 time points instead of 27270, and single runs at each corner
+  moved no code by more than 0.024 LSB at tt, 0.034 at ss_cold, 0.035 at ss_hot and 0.049
+  at ff_hot (standard deviation 0.004 to 0.014 LSB), and DNL and INL by at most 0.010 LSB.
+  Raising trtol instead (10, 20, 50) moved the DNL at tt by 0.012 to 0.11 LSB, and was not
+  kept.
 * settling clocks codes 0, 255, 0, 255 through the register, each held 10 us, and judges
   each step against the mean of the last microsecond of its hold.
 * function powers the whole DAC up in 10 us, releases reset at 30 us and loads codes 0,

@@ -111,8 +111,8 @@ the README for the runs and the pending list for what is not met).
      - extracted
      - linearity
    * - DNL, INL (nominal)
-     - 0.051, 0.076 LSB
-     - up to 0.147, 0.180 LSB
+     - 0.051, 0.074 LSB
+     - up to 0.149, 0.176 LSB
      - extracted
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
@@ -181,7 +181,7 @@ the README for the runs and the pending list for what is not met).
      - model
      - model, model_corners
    * - Largest INL difference, model against transistors
-     - 0.085 LSB (code 11)
+     - 0.084 LSB (code 19)
      - (tt only)
      - model and extracted
      - model

@@ -169,7 +169,8 @@ ngspice fell back to a transient operating point. The start-up timer then releas
 fast-charge switch during the bench's first steps, and the settling bench read 4.9 us for
 the second step to code 255 (signoff run, extracted ladder). The bench now holds code 0 for
 30 us before its first clock edge. It then read 263 ns at ss_cold (signoff sim, extracted
-ladder).
+ladder). Once every bench set the transient fallback to 40 us (see "Operating point lost at
+ss_cold"), the hold was cut to 12 us to save CI time.
 
 Mirror units below saturation
 -----------------------------

@@ -65,7 +65,7 @@ linearity bench's, in two halves side by side (tb/model/staircase.spice): bits 0
 through the first 128 slots of tb/codes_gray.spice, 10 us each, while bit 7 sits at 0 in
 one run and at VDD in the other, so the two runs together hold every code once. Each half
 takes about half of the linearity deck's time, and at tt the two halves gave DNL 0.051 and
-INL 0.076 LSB, the linearity bench's own figures to 0.0002 LSB. The halves are there for CI
+INL 0.074 LSB, the linearity bench's own figures to the printed digits. The halves are there for CI
 time: sign-off starts this bench after the linearity bench's 34 runs, and with the whole
 staircase in one run it was the last job to finish, about 70 s after all others.
 
@@ -215,21 +215,21 @@ the model from its sweep in Icarus, and the comparison from the transistors' sta
      - 0.0088 LSB
      - 0.0077 LSB
    * - DNL, INL (extracted, transistors' staircase)
-     - 0.051, 0.076 LSB
+     - 0.051, 0.074 LSB
      -
      -
      -
    * - Largest INL difference, model against extracted
-     - 0.085 LSB (code 11)
+     - 0.084 LSB (code 19)
      -
      -
      -
 
 The columns come from ``make plots`` on this tree: the bench model at tt and model_corners
-at the other three corners. The model bench took 1 min 59 s at tt, where the staircase's
-halves set its length, and model_corners 54 s at ss_hot, each deck on one thread. The
-register's bench takes about 5 s.
+at the other three corners. The model bench took 1 min 59 s at tt alone and 2 min 41 s
+beside six other runs, where the staircase's halves set its length, and model_corners 54 s
+at ss_hot, each deck on one thread. The register's bench takes about 5 s.
 
-The model matches the transistors' INL at tt to 0.085 LSB, which is about the
-transistors' own INL (0.076 LSB). Being a sum of sections, the model cannot hold the
+The model matches the transistors' INL at tt to 0.084 LSB, which is about the
+transistors' own INL (0.074 LSB). Being a sum of sections, the model cannot hold the
 0.05 LSB step between code 0 and code 1, so its largest difference falls at a low code.

@@ -22,8 +22,10 @@ xreplicaout replica_out replica_gate replica_out 0 sg13_lv_nmos w=78u l=1.95u ng
 xreplicadump replica_dump replica_gate replica_dump 0 sg13_lv_nmos w=78u l=1.95u ng=8 m=1
 
 * trapezoidal integration: with Gear the bandgap's PNP stops the run with "timestep too
-* small" at a slot edge at ss_cold, ss_hot and ff_hot; every slot still ends at DC
-.option method=trap
+* small" at a slot edge at ss_cold, ss_hot and ff_hot; every slot still ends at DC. xmu 0.3
+* (0.5 is plain trapezoidal) damps the ringing after each edge, which took a run at tt from
+* 27270 to 25667 time points, and moved no code by more than 0.024 LSB
+.option method=trap xmu=0.3
 
 .control
 set num_threads=1

@@ -16,7 +16,7 @@ voffset dumpsense dumpbus dc 0
 
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 outbus outbus dumpbus dumpsense iref vg vg vgbuf vgbuf haald_core_open
 
-.option method=trap
+.option method=trap xmu=0.3
 
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ rmsb msbs msb 200
 xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 msb haald_core
 
 * trapezoidal integration, as in the linearity bench
-.option method=trap
+.option method=trap xmu=0.3
 
 .control
 set num_threads=1

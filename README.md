@@ -30,8 +30,8 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 
 | Row | Limit | tt | Worst (corner) | Bench | Status |
 |---|---|---|---|---|---|
-| DNL, nominal | 0.8 LSB | 0.051 | 0.147 (ff_hot) | linearity | met |
-| INL, nominal | 1.0 LSB | 0.076 | 0.180 (ss_hot) | linearity | met |
+| DNL, nominal | 0.8 LSB | 0.051 | 0.149 (ff_hot) | linearity | met |
+| INL, nominal | 1.0 LSB | 0.074 | 0.176 (ss_hot) | linearity | met |
 | Smallest step, 30 mismatch seeds (20 us slots) | 0 LSB | 0.166 | 0.166 (tt) | linearity | met |
 | INL, 30 mismatch seeds (stretch, 20 us slots) | 0.5 LSB | 2.030 | 2.030 (tt) | linearity | missed, stretch, pending |
 | Full-scale settling | 200 ns | 62 to 171 | 300 (ss_hot) | settling | missed at ss_hot, pending |
@@ -44,14 +44,14 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Output loop phase margin | 45 deg | 61.2 | 58.5 (ff_hot) | loop | met |
 | Dump loop phase margin | 45 deg | 53.9 | 50.5 (ff_hot) | loop | met |
 | Start-up | 20 us | 5.9 | 9.8 (ss_cold) | startup | met |
-| Smallest step, nominal (project row) | 0 LSB | 0.965 | 0.902 (ff_hot) | linearity | met |
+| Smallest step, nominal (project row) | 0 LSB | 0.972 | 0.924 (ff_hot) | linearity | met |
 | Ladder overdrive (project row) | 0.2 V | 0.341 | 0.247 (ss_cold) | linearity | met |
-| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.266 (ss_hot) | linearity | met |
+| Mirror ratio error (project row) | 0.5 % | 0.023 | 0.265 (ss_hot) | linearity | met |
 | IOUTB open against tied (project row) | 0.5 LSB | 0.0004 | 0.0023 (ss_cold) | open_dump | met |
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
-| Model against transistors | 0.25 LSB | 0.085 | (tt only) | model | met |
+| Model against transistors | 0.25 LSB | 0.084 | (tt only) | model | met |
 | Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model_corners | met |
 | Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model_corners | met |
 | Model INL (project row) | 1.0 LSB | 0.019 | 0.077 (ff_hot) | model_corners | met |
@@ -88,7 +88,7 @@ swapped in the array plan) is caught by LVS.
 At ss_cold the DAC's DC operating point fails gmin and source stepping at some codes, and
 ngspice then runs a transient operating point, which every bench sets to 40 us so that the
 start-up timer and the reference filter have settled. The settling bench also holds code 0
-for 30 us before its first step.
+for 12 us before its first step (30 us until the fallback was lengthened).
 
 In the 30 mismatch seeds at tt (`signoff sim signoff/haald.toml linearity --corner tt`)
 the bus difference ranges from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at
