@@ -122,8 +122,8 @@ CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity
 crossings: all
 	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 
-# datasheet figures, outside CI: the model bench at tt (with the linearity deck and the
-# full-scale step), the model's own bench at the other corners and the ripple sweep at tt,
+# datasheet figures, outside CI: the model bench at tt (with the transistors' staircase and
+# the full-scale step), the model's own bench at the other corners and the ripple sweep at tt,
 # each on the extracted ladder; doc/linearity.png, doc/settling.png and doc/ripple.png
 PLOTS_OUT ?= build/plots
 PLOT_CORNERS := ss_cold ss_hot ff_hot

@@ -89,8 +89,8 @@ schematic; "model" is the real-number model with its parameters from block runs 
 corner; "RTL" and "flow" are the register's Icarus bench and its OpenROAD run. The runs are
 ``signoff sim signoff/haald.toml BENCH --corner CORNER``, one bench at one corner, at tt,
 ss_cold, ss_hot and ff_hot, the same runs that ``signoff run`` makes in CI; the 30-seed
-figures come from the CI run before the code slots of the linearity bench were halved (see
-the README for the runs and the pending list for what is not met).
+figures come from CI's ``signoff run`` (see the README for the runs and the pending list
+for what is not met).
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ the README for the runs and the pending list for what is not met).
      - extracted
      - linearity
    * - Smallest step, 30 mismatch seeds at tt
-     - 0.166 LSB
+     - 0.170 LSB
      -
      - extracted
      - linearity

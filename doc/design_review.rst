@@ -350,7 +350,9 @@ each case.
      - The coupling capacitor carries VDD into the cascode gate (0.22 to 0.35 mS at
        1 MHz, simulated with the first stage's output on VDD).
      - minor (ripple)
-     - None beyond the ripple row, which is met.
+     - None. The 1 MHz row is met (at most 0.60 uA); the 10 MHz stretch row is missed
+       (6.24 to 9.14 uA, see the design failures), mainly through the bus loops, which
+       have no gain left at 10 MHz.
      - ripple, 1 MHz and the 10 MHz stretch row.
    * - R22
      - The VG sink's rest current is not defined by a fixed gate voltage (Vgs for 4 uA

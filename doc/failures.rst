@@ -313,3 +313,15 @@ before), so at 10 MHz they no longer hold the bus, and the ladder turns the bus'
 into current. The row is a stretch row and stays missed;
 meeting it would need bus loops several times faster, which the dump loop's 50.5 degrees
 at ff_hot does not leave room for in this OTA.
+
+CI over 30 minutes with the model benches
+-----------------------------------------
+With the model benches added, two runs of .ci/run on a fresh clone took 30 min 9 s and
+30 min 10 s. Sign-off starts its benches in the order of their rows, so the model bench,
+which then ran the whole staircase beside its block decks, started after the linearity
+bench's 34 runs and finished about 70 s after every other job. The model bench now runs
+the staircase in two halves side by side, the staircase decks set xmu to 0.3, the model's
+step deck and the settling bench hold code 0 for 5 and 12 us instead of 20 and 30 us before
+their first step, and the linearity bench holds each code 10 us instead of 20 us; the
+page "Architecture" and the page "Real-number model" give what each moved. The next run
+took 25 min 57 s.

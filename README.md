@@ -32,8 +32,8 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 |---|---|---|---|---|---|
 | DNL, nominal | 0.8 LSB | 0.051 | 0.149 (ff_hot) | linearity | met |
 | INL, nominal | 1.0 LSB | 0.074 | 0.176 (ss_hot) | linearity | met |
-| Smallest step, 30 mismatch seeds (20 us slots) | 0 LSB | 0.166 | 0.166 (tt) | linearity | met |
-| INL, 30 mismatch seeds (stretch, 20 us slots) | 0.5 LSB | 2.030 | 2.030 (tt) | linearity | missed, stretch, pending |
+| Smallest step, 30 mismatch seeds | 0 LSB | 0.170 | 0.170 (tt) | linearity | met |
+| INL, 30 mismatch seeds (stretch) | 0.5 LSB | 2.035 | 2.035 (tt) | linearity | missed, stretch, pending |
 | Full-scale settling | 200 ns | 62 to 171 | 300 (ss_hot) | settling | missed at ss_hot, pending |
 | Ripple, 50 mV at 1 MHz | 1.0 uA | 0.437 | 0.600 (ss_hot) | ripple | met |
 | Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 6.24 | 9.14 (ss_hot) | ripple | missed, stretch, pending |
@@ -62,7 +62,7 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Register slack, fast corner, 5 % derate | 0 ns | 0.114 | (one run) | flow | met |
 
 The linearity bench holds each code 10 us since the model bench joined CI (20 us before);
-the two 30-seed rows above come from the last CI run with 20 us slots, and the page
+the two 30-seed rows above come from CI's `signoff run` of the same benches, and the page
 "Architecture" gives the difference between the two slot lengths at each corner (at most
 0.014 LSB of DNL or INL). The model row compares the INL of the real-number model, whose
 parameters come from two short block runs at tt, with the INL of the transistors'
@@ -90,9 +90,9 @@ ngspice then runs a transient operating point, which every bench sets to 40 us s
 start-up timer and the reference filter have settled. The settling bench also holds code 0
 for 12 us before its first step (30 us until the fallback was lengthened).
 
-In the 30 mismatch seeds at tt (`signoff sim signoff/haald.toml linearity --corner tt`)
-the bus difference ranges from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at
-code 255 (sigma 0.39 mV at both), and INL from 0.15 to 2.03 LSB. The two OTAs' offsets
+In the 30 mismatch seeds at tt (CI's `signoff run`, 10 us slots) the bus difference ranges
+from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at code 255 (sigma 0.38 mV at
+both), and INL from 0.14 to 2.03 LSB. The two OTAs' offsets
 (263 uV sigma each in the regulated cascode's block bench) set the stretch row, as the
 design review's case C4 says; the first-cut OTA gave at most 1.15 LSB over the same
 seeds.
