@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-.PHONY: all netlists layout ladder-netlist ctrl flow models test typical offset wires wires-record blocks crossings plots layout-image clean
+.PHONY: all netlists layout ladder-netlist ctrl flow models test typical offset wires wires-record blocks slew crossings plots layout-image clean
 
 all: netlists layout ladder-netlist ctrl models tb/codes_gray.spice
 
@@ -113,6 +113,13 @@ blocks: all
 	  case $$name in *_offset) corner=tt_mismatch ;; esac; \
 	  sh tb/run_deck.sh $$deck $$corner build/blocks/$$corner/$$name || exit 1; \
 	  echo "== $$name $$corner"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$corner/$$name/run.log; \
+	done
+
+# gate slew of the regulated cascode at the four corners, before any run of the whole DAC
+slew: netlists models
+	@for corner in $(CORNERS); do \
+	  sh tb/run_deck.sh tb/blocks/regcas_slew.spice $$corner build/blocks/$$corner/regcas_slew || exit 1; \
+	  echo "== regcas_slew $$corner"; grep -E '^[a-z_0-9]+ += ' build/blocks/$$corner/regcas_slew/run.log; \
 	done
 
 # each block's shortest bench and the DAC's linearity and settling at the crossings of the

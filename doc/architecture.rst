@@ -238,9 +238,10 @@ Loop probes
 -----------
 
 Every feedback loop in the core senses on a pin of its own: the two regulated cascodes
-(SENSE), the mirror servo (ISENSE), the VG servo (VGSENSE) and the VG buffer (OGATE
-against NXG). spice/haald_core.spice wraps haald_core_open and joins each pair with a
-shared net, so the product contains no element between them. The loop bench instantiates
+(SENSE), the loop inside each regulated cascode (COMP, the compensation capacitor's lower
+plate, against FOLD, the folding node), the mirror servo (ISENSE), the VG servo (VGSENSE)
+and the VG buffer (OGATE against NXG). spice/haald_core.spice wraps haald_core_open and
+joins each pair with a shared net, so the product contains no element between them. The loop bench instantiates
 haald_core_open and inserts a Middlebrook double-injection probe (a 0 V source and an AC
 current source) at each pair in turn.
 

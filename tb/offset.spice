@@ -14,7 +14,7 @@ vddb vddb 0 {vdd}
 * the loop holds dumpsense at VBUSREF, so DUMPBUS sits at VBUSREF + offset
 voffset dumpsense dumpbus dc 0
 
-xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 outbus outbus dumpbus dumpsense iref vg vg vgbuf vgbuf haald_core_open
+xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 outbus outbus dumpbus dumpsense iref vg vg vgbuf vgbuf ofold ofold dfold dfold haald_core_open
 
 .option method=trap xmu=0.3
 

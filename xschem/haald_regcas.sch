@@ -11,6 +11,8 @@ C {ipin.sym} -400 -180 0 0 {name=p4 lab=SENSE}
 C {iopin.sym} -400 -140 0 0 {name=p5 lab=BUS}
 C {iopin.sym} -400 -100 0 0 {name=p6 lab=OUT}
 C {iopin.sym} -400 -60 0 0 {name=p7 lab=IB}
+C {iopin.sym} -400 -20 0 0 {name=p8 lab=COMP}
+C {iopin.sym} -400 20 0 0 {name=p9 lab=FOLD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -600 0 0 {name=MPB l=4u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -630 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -600 0 0 {name=l2 lab=IB}
@@ -68,7 +70,7 @@ T {weak inversion, well on the tail; 900 um2 for 105 uV sigma} 340 -160 0 0 0.15
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M2 l=3u w=300u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -230 0 1 {name=l37 lab=tail}
 C {lab_pin.sym} 580 -200 0 0 {name=l38 lab=VREF}
-C {lab_pin.sym} 620 -170 0 1 {name=l39 lab=xo}
+C {lab_pin.sym} 620 -170 0 1 {name=l39 lab=FOLD}
 C {lab_pin.sym} 620 -200 0 1 {name=l40 lab=tail}
 T {matched to M1} 640 -160 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=MS1 l=30u w=241u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -78,7 +80,7 @@ C {lab_pin.sym} 20 230 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 20 200 0 1 {name=l44 lab=VSS}
 T {45 uA, above the 37 uA tail so both cascodes keep current in a rising slew; L = 30 um for matching} 40 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 200 0 0 {name=MS2 l=30u w=241u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 170 0 1 {name=l45 lab=xo}
+C {lab_pin.sym} 320 170 0 1 {name=l45 lab=FOLD}
 C {lab_pin.sym} 280 200 0 0 {name=l46 lab=vbn}
 C {lab_pin.sym} 320 230 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 320 200 0 1 {name=l48 lab=VSS}
@@ -88,11 +90,11 @@ C {lab_pin.sym} 620 170 0 1 {name=l49 lab=yd}
 C {lab_pin.sym} 580 200 0 0 {name=l50 lab=vbn2}
 C {lab_pin.sym} 620 230 0 1 {name=l51 lab=xd}
 C {lab_pin.sym} 620 200 0 1 {name=l52 lab=VSS}
-T {9 uA in weak inversion, low saturation voltage} 640 240 0 0 0.15 0.15 {}
+T {about 27 uA in weak inversion, low saturation voltage} 640 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=MC2 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 170 0 1 {name=l53 lab=y}
 C {lab_pin.sym} 880 200 0 0 {name=l54 lab=vbn2}
-C {lab_pin.sym} 920 230 0 1 {name=l55 lab=xo}
+C {lab_pin.sym} 920 230 0 1 {name=l55 lab=FOLD}
 C {lab_pin.sym} 920 200 0 1 {name=l56 lab=VSS}
 T {matched to MC1} 940 240 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 200 0 0 {name=ML1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -157,8 +159,8 @@ C {lab_pin.sym} 1200 970 0 1 {name=l93 lab=vbn3}
 C {lab_pin.sym} 1200 1030 0 1 {name=l94 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=CC model=cap_cmim w=54.8e-6 l=54.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 1 {name=l95 lab=gate}
-C {lab_pin.sym} 1500 1030 0 1 {name=l96 lab=xo}
-T {4.5 pF onto the folding node; 2 pF takes the bus loops under 20 degrees} 1540 1040 0 0 0.15 0.15 {}
+C {lab_pin.sym} 1500 1030 0 1 {name=l96 lab=COMP}
+T {4.5 pF onto the folding node through COMP, which haald_core joins to FOLD; 2 pF takes the bus loops under 20 degrees} 1540 1040 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cpara.sym} 2100 1000 0 0 {name=CP1 model=cparasitic C=30f spiceprefix=X}
 C {lab_pin.sym} 2100 970 0 1 {name=l99 lab=gate}
 C {lab_pin.sym} 2100 1030 0 1 {name=l100 lab=VSS}
@@ -170,7 +172,7 @@ C {sg13g2_pr/cap_cpara.sym} 2700 1000 0 0 {name=CP3 model=cparasitic C=20f spice
 C {lab_pin.sym} 2700 970 0 1 {name=l103 lab=xd}
 C {lab_pin.sym} 2700 1030 0 1 {name=l104 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3000 1000 0 0 {name=CP4 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 3000 970 0 1 {name=l105 lab=xo}
+C {lab_pin.sym} 3000 970 0 1 {name=l105 lab=FOLD}
 C {lab_pin.sym} 3000 1030 0 1 {name=l106 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3300 1000 0 0 {name=CP5 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3300 970 0 1 {name=l107 lab=tail}

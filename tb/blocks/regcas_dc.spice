@@ -13,7 +13,7 @@ rref vr vref 100k
 cref vref 0 10p
 
 * closed loop: ladder seen from the bus and a current sink that sets the code
-xdut vdd 0 vref bus bus out ib haald_regcas
+xdut vdd 0 vref bus bus out ib fold fold haald_regcas
 rlad bus bh 588
 vbh bh 0 0.2
 cbus bus 0 5p
@@ -23,7 +23,7 @@ cout out 0 1p
 
 * same cell as the dump cascode, drain on its own supply
 vdddump vdddump 0 {vdd}
-xdump vdddump 0 vref busd busd vddb ibd haald_regcas
+xdump vdddump 0 vref busd busd vddb ibd foldd foldd haald_regcas
 ibd ibd 0 10u
 ribd ibd 0 100meg
 rladd busd bhd 588
@@ -32,7 +32,7 @@ isinkd busd 0 dc 66u
 
 * open loop: a bench servo holds the gate at vtarget through 1 MH, so the loop is open at 10 Hz
 vddo vddo 0 {vdd}
-xota vddo 0 vref senseo buso outo ibo haald_regcas
+xota vddo 0 vref senseo buso outo ibo foldo foldo haald_regcas
 ibo ibo 0 10u
 ribo ibo 0 100meg
 vbuso buso 0 0.2
@@ -83,23 +83,25 @@ while k < steps
 end
 wrdata regcas_range.txt gains
 
-* range edges where the gain falls to 80 dB, interpolated between steps
+* range edges where the gain falls 6 dB below its own peak, interpolated between steps
+let peak_gain_db = vecmax(gains)
+let edge_db = peak_gain_db - 6
 let range_low_v = gates[steps - 1]
 let range_high_v = gates[0]
 let k = steps - 1
 while k > 0
-  if gains[k - 1] < 80
-    if gains[k] >= 80
-      let range_low_v = gates[k - 1] + 0.01 * (80 - gains[k - 1]) / (gains[k] - gains[k - 1])
+  if gains[k - 1] < edge_db
+    if gains[k] >= edge_db
+      let range_low_v = gates[k - 1] + 0.01 * (edge_db - gains[k - 1]) / (gains[k] - gains[k - 1])
     end
   end
   let k = k - 1
 end
 let k = 0
 while k < steps - 1
-  if gains[k + 1] < 80
-    if gains[k] >= 80
-      let range_high_v = gates[k] + 0.01 * (gains[k] - 80) / (gains[k] - gains[k + 1])
+  if gains[k + 1] < edge_db
+    if gains[k] >= edge_db
+      let range_high_v = gates[k] + 0.01 * (gains[k] - edge_db) / (gains[k] - gains[k + 1])
     end
   end
   let k = k + 1
@@ -117,6 +119,6 @@ let lowest_gate = min(gate_code0_v, gate_dump_code255_v)
 let highest_gate = max(gate_code255_v, gate_dump_code0_v)
 let margin_low_mv = (lowest_gate - range_low_v) * 1e3
 let margin_high_mv = (range_high_v - highest_gate) * 1e3
-print range_low_v range_high_v margin_low_mv margin_high_mv
+print peak_gain_db range_low_v range_high_v margin_low_mv margin_high_mv
 .endc
 .end

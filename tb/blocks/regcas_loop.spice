@@ -12,7 +12,7 @@ rref vr vref 100k
 cref vref 0 10p
 
 * double injection (Middlebrook) at the sense pin, because the input pair's gate loads the bus
-xdut vdd 0 vref sense bus out ib haald_regcas
+xdut vdd 0 vref sense bus out ib fold fold haald_regcas
 vinject sense bus dc 0 ac 0
 iinject 0 bus dc 0 ac 0
 

@@ -8,7 +8,7 @@ rib ib 0 100meg
 vref vref 0 0.2
 
 * closed loop at mid-scale current, ladder seen from the bus
-xdut vdd 0 vref bus bus out ib haald_regcas
+xdut vdd 0 vref bus bus out ib fold fold haald_regcas
 rlad bus bh 588
 vbh bh 0 0.2
 isink bus 0 dc 256u

@@ -11,7 +11,7 @@ vref vr 0 0.2
 rref vr vref 100k
 cref vref 0 10p
 
-xdut vdd 0 vref bus bus out ib haald_regcas
+xdut vdd 0 vref bus bus out ib fold fold haald_regcas
 
 * bus forced through 10 ohm, so the loop is open and the gate swings
 vbus bf 0 pwl(0 0.1 1u 0.1 1.001u 0.3 2u 0.3 2.001u 0.1)
@@ -33,8 +33,8 @@ meas tran t_fall_hi when g=0.7 fall=1 from=1u
 meas tran t_fall_lo when g=0.4 fall=1 from=1u
 meas tran t_rise_lo when g=0.4 rise=1 from=2u
 meas tran t_rise_hi when g=0.7 rise=1 from=2u
-let slew_fall_v_us = 0.3/(t_fall_lo - t_fall_hi)*1e-6
-let slew_rise_v_us = 0.3/(t_rise_hi - t_rise_lo)*1e-6
-print slew_fall_v_us slew_rise_v_us
+let slew_fall_v_per_us = 0.3/(t_fall_lo - t_fall_hi)*1e-6
+let slew_rise_v_per_us = 0.3/(t_rise_hi - t_rise_lo)*1e-6
+print slew_rise_v_per_us slew_fall_v_per_us gate_max_v gate_min_v
 .endc
 .end

@@ -11,7 +11,7 @@ vref vr 0 0.2
 rref vr vref 100k
 cref vref 0 10p
 
-xdut vdd 0 vref bus bus out ib haald_regcas
+xdut vdd 0 vref bus bus out ib fold fold haald_regcas
 
 * ladder seen from the bus, current stepped 576 uA to 1 uA and back
 rlad bus bh 588
