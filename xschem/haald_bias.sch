@@ -31,7 +31,7 @@ C {lab_pin.sym} 340 0 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RA w=0.5u l=1176u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 -30 0 1 {name=l9 lab=na}
 C {lab_pin.sym} 640 30 0 1 {name=l10 lab=VSS}
-T {R1 sets the branch current, about 2 uA} 680 40 0 0 0.2 0.2 {}
+T {RA sets the branch current, about 2 uA} 680 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 0 0 0 {name=RB w=0.5u l=1141u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 -30 0 1 {name=l11 lab=nb}
 C {lab_pin.sym} 960 30 0 1 {name=l12 lab=VSS}
@@ -39,7 +39,7 @@ T {3 % short so that the diode-off state is not an equilibrium} 1000 40 0 0 0.2 
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RC w=0.5u l=113u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=nb}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 lab=nc}
-T {R1/R2 times ln 8 cancels the diode slope} 1320 40 0 0 0.2 0.2 {}
+T {RA/RC times ln 8 cancels the diode slope} 1320 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/pnpMPA.sym} 1600 0 0 0 {name=Q1 model=pnpMPA w=5e-6 l=5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l15 lab=na}
 C {lab_pin.sym} 1580 0 0 0 {name=l16 lab=VSS}
