@@ -3,10 +3,8 @@
 .include ../spice/haald_core.spice
 .include fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include supplies.spice
+.include optran.spice
 
 vcode code 0 255
 .include code_bits.spice
@@ -15,10 +13,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 dc vddl 0.8 2.2 0.01
 meas dc i050 find i(vmeas) when v(iout) = 0.5
 meas dc i060 find i(vmeas) when v(iout) = 0.6

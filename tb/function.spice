@@ -2,6 +2,7 @@
 
 .include ../spice/haald.spice
 .include fixture.spice
+.include optran.spice
 
 * every supply ramps from 0 V in 10 us
 vdd vdd 0 pwl(0 0 10u {vdd})
@@ -30,10 +31,6 @@ xdut vdd 0 iref iout ioutb d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n haald
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 save i(vmeas) i(vmref) v(iref) i(vmdump)
 tran 0.1n 50u 0 10n
 meas tran iout_code0 avg i(vmeas) from = 35u to = 36u

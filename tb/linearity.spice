@@ -3,10 +3,8 @@
 .include ../spice/haald_core.spice
 .include fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include supplies.spice
+.include optran.spice
 
 .include codes_gray.spice
 
@@ -29,10 +27,6 @@ xreplicadump replica_dump replica_gate replica_dump 0 sg13_lv_nmos w=78u l=1.95u
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 save i(vmref) @n.xreplicaout.nsg13_lv_nmos[vgs] @n.xreplicaout.nsg13_lv_nmos[vth] @n.xreplicadump.nsg13_lv_nmos[vgs] @n.xreplicadump.nsg13_lv_nmos[vth]
 save @n.xdut.xopen.xmirror.xmout1.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout2.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout3.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout4.nsg13_lv_nmos[ids]
 save @n.xdut.xopen.xmirror.xmout5.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout6.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout7.nsg13_lv_nmos[ids] @n.xdut.xopen.xmirror.xmout8.nsg13_lv_nmos[ids]

@@ -2,10 +2,8 @@
 
 .include ../spice/haald_core.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include supplies.spice
+.include optran.spice
 
 vcode code 0 1
 .include code_bits.spice
@@ -34,10 +32,6 @@ xopen vdd 0 iref2 iout2 ioutb2 b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 dc vcode 1 255 127
 let error_lsb = abs(i(vmeas2) - i(vmeas)) / 2e-6
 let open_error_lsb = maximum(error_lsb)

@@ -2,6 +2,7 @@
 
 .include ../spice/haald_core.spice
 .include fixture.spice
+.include optran.spice
 
 vdd vdd 0 dc {vdd} sin({vdd} 0.05 1meg)
 vddr vddr 0 dc {vdd} sin({vdd} 0.05 1meg)
@@ -23,10 +24,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 let supply = @vdd[dc]
 
 tran 2n 6u

@@ -3,15 +3,13 @@
 .include ../spice/haald.spice
 .include fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include supplies.spice
+.include optran.spice
 
 * codes 0, 255, 0, 255 clocked at 12, 22 and 32 us, each D change 0.5 us ahead of its edge. The
 * first hold was 30 us while ngspice's transient operating point stopped after 10 us, before the
-* start-up timer; the fallback now runs 40 us (below), and 12 us of code 0 remain before the
-* first edge
+* start-up timer; the fallback now runs 40 us (tb/optran.spice), and 12 us of code 0 remain
+* before the first edge
 vd data 0 pwl(0 0 11.5u 0 11.5001u {vdd} 21.5u {vdd} 21.5001u 0 31.5u 0 31.5001u {vdd})
 vclk clock 0 pwl(0 0 12u 0 12.0001u {vdd} 12.5u {vdd} 12.5001u 0 22u 0 22.0001u {vdd} 22.5u {vdd} 22.5001u 0
 + 32u 0 32.0001u {vdd} 32.5u {vdd} 32.5001u 0)
@@ -31,10 +29,6 @@ xdut vdd 0 iref iout ioutb d0 d1 d2 d3 d4 d5 d6 d7 clk rst_n haald
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 save i(vmeas) i(vmdump) v(xdut.xcore.outbus) v(xdut.xcore.dumpbus) v(xdut.xcore.xopen.n1) v(xdut.xcore.vg)
 save v(xdut.xcore.xopen.xregout.gate) v(xdut.xcore.xopen.xmirror.gf)
 op

@@ -3,6 +3,7 @@
 
 .include ../../spice/haald_core.spice
 .include ../fixture.spice
+.include ../optran.spice
 
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
@@ -26,7 +27,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-optran 1 1 1 100n 40u 0
 save i(vmeas) v(iout)
 tran 1u 320u 0 2u
 linearize i(vmeas) v(iout)

@@ -6,10 +6,8 @@
 .include ../../spice/haald_core.spice
 .include ../fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include ../supplies.spice
+.include ../optran.spice
 
 .include ../codes_gray.spice
 vmsb msbs 0 {msb}
@@ -22,7 +20,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 msb haald_core
 
 .control
 set num_threads=1
-optran 1 1 1 100n 40u 0
 save i(vmeas) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(msbs)
 tran 1u 1280u 0 2u
 linearize i(vmeas) v(b0s) v(b1s) v(b2s) v(b3s) v(b4s) v(b5s) v(b6s) v(msbs)

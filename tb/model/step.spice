@@ -3,10 +3,8 @@
 .include ../../spice/haald_core.spice
 .include ../fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include ../supplies.spice
+.include ../optran.spice
 
 vcode code 0 pwl(0 0 5u 0 5.0001u 255 15u 255 15.0001u 0)
 .include ../code_bits.spice
@@ -15,7 +13,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 haald_core
 
 .control
 set num_threads=1
-optran 1 1 1 100n 40u 0
 save i(vmeas)
 tran 0.1n 25u 0 5n
 let iout = i(vmeas)
