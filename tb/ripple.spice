@@ -45,13 +45,20 @@ print ripple_1mhz_ua n1_1mhz_mv vg_1mhz_mv vbusref_1mhz_mv outbus_1mhz_mv busdif
 foreach source vdd vddr vddl vddb vdig
   alter $source sin = [ $&supply 0.05 10meg ]
 end
+save all @cload[i]
 tran 0.2n 1.5u
 meas tran iout10_pp pp i(vmeas) from = 1.2u to = 1.5u
 let ripple_10mhz_ua = 0.5e6 * iout10_pp
+
+* the current into the IOUT pin itself, without the fixture's 1 pF
+let pin_current = i(vmeas) - @cload[i]
+meas tran pin10_pp pp pin_current from = 1.2u to = 1.5u
+let ripple_10mhz_pin_ua = 0.5e6 * pin10_pp
+
 * the supply's own period, 100 ns when the alter above took (an alter of @$source[sin] in
 * this loop once left every source at 1 MHz without a word)
 meas tran vdd_period trig v(vdd) val = $&supply rise = 2 targ v(vdd) val = $&supply rise = 3
 let supply_period_10mhz_ns = 1e9 * vdd_period
-print ripple_10mhz_ua supply_period_10mhz_ns
+print ripple_10mhz_ua ripple_10mhz_pin_ua supply_period_10mhz_ns
 .endc
 .end
