@@ -54,6 +54,47 @@ foreach code 0 1 2 16 128 255
   echo "pm_out_code$code = $&margin"
   echo "crossover_out_code$code = $&crossover"
   echo "loop_gain_out_code$code = $&dc_gain_db"
+
+  * 0 dB crossings from 1 kHz to 1 GHz, and the highest gain from the first dip after the
+  * crossover up to 1 GHz, which is the gain at 1 GHz where the gain only falls
+  let frequency_hz = real(frequency)
+  let crossings = 0
+  let first_fall = 0
+  let point = 1
+  while frequency_hz[point] le 1.001e9
+    let previous = point - 1
+    let above = gain_db[point] gt 0
+    let above_before = gain_db[previous] gt 0
+    if above ne above_before
+      let crossings = crossings + 1
+      if above_before and first_fall eq 0
+        let first_fall = point
+      end
+    end
+    let point = point + 1
+  end
+  echo "crossings_out = $&crossings"
+  echo "crossings_out_code$code = $&crossings"
+  if first_fall gt 0
+    let band_end = point - 1
+    let peak_db = gain_db[band_end]
+    let peak_hz = frequency_hz[band_end]
+    let point = first_fall + 1
+    while point lt band_end
+      let previous = point - 1
+      let following = point + 1
+      if gain_db[point] ge gain_db[previous] and gain_db[point] ge gain_db[following] and gain_db[point] gt peak_db
+        let peak_db = gain_db[point]
+        let peak_hz = frequency_hz[point]
+      end
+      let point = point + 1
+    end
+    echo "peak_above_crossover_out_db = $&peak_db"
+    echo "peak_above_crossover_out_code$code = $&peak_db"
+    echo "peak_frequency_out_code$code = $&peak_hz"
+  else
+    echo "the output loop's gain does not fall through 0 dB below 1 GHz at code $code"
+  end
   alter @iprobeout[acmag] = 0
 end
 
@@ -81,6 +122,47 @@ foreach code 0 127 128 254 255
   echo "pm_dump_code$code = $&margin"
   echo "crossover_dump_code$code = $&crossover"
   echo "loop_gain_dump_code$code = $&dc_gain_db"
+
+  * 0 dB crossings from 1 kHz to 1 GHz, and the highest gain from the first dip after the
+  * crossover up to 1 GHz, which is the gain at 1 GHz where the gain only falls
+  let frequency_hz = real(frequency)
+  let crossings = 0
+  let first_fall = 0
+  let point = 1
+  while frequency_hz[point] le 1.001e9
+    let previous = point - 1
+    let above = gain_db[point] gt 0
+    let above_before = gain_db[previous] gt 0
+    if above ne above_before
+      let crossings = crossings + 1
+      if above_before and first_fall eq 0
+        let first_fall = point
+      end
+    end
+    let point = point + 1
+  end
+  echo "crossings_dump = $&crossings"
+  echo "crossings_dump_code$code = $&crossings"
+  if first_fall gt 0
+    let band_end = point - 1
+    let peak_db = gain_db[band_end]
+    let peak_hz = frequency_hz[band_end]
+    let point = first_fall + 1
+    while point lt band_end
+      let previous = point - 1
+      let following = point + 1
+      if gain_db[point] ge gain_db[previous] and gain_db[point] ge gain_db[following] and gain_db[point] gt peak_db
+        let peak_db = gain_db[point]
+        let peak_hz = frequency_hz[point]
+      end
+      let point = point + 1
+    end
+    echo "peak_above_crossover_dump_db = $&peak_db"
+    echo "peak_above_crossover_dump_code$code = $&peak_db"
+    echo "peak_frequency_dump_code$code = $&peak_hz"
+  else
+    echo "the dump loop's gain does not fall through 0 dB below 1 GHz at code $code"
+  end
   alter @iprobedump[acmag] = 0
 end
 
