@@ -3,10 +3,8 @@
 .include ../spice/haald_core.spice
 .include fixture.spice
 
-vdd vdd 0 {vdd}
-vddr vddr 0 {vdd}
-vddl vddl 0 {vdd}
-vddb vddb 0 {vdd}
+.include supplies.spice
+.include optran.spice
 
 vcode code 0 0
 .include code_bits.spice
@@ -28,10 +26,6 @@ xdut vdd 0 iref iout ioutb b0 b1 b2 b3 b4 b5 b6 b7 outbus outsense dumpbus dumps
 
 .control
 set num_threads=1
-
-* the operating point can fail at ss_cold; the transient fallback then runs 40 us, which
-* outlasts the start-up timer and the reference filter
-optran 1 1 1 100n 40u 0
 
 * T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv = -v(driven side)/v(sense) under voltage
 * injection and Ti = -1 - 1/i(vprobe) under a unit current injected into the driven side
@@ -60,6 +54,47 @@ foreach code 0 1 2 16 128 255
   echo "pm_out_code$code = $&margin"
   echo "crossover_out_code$code = $&crossover"
   echo "loop_gain_out_code$code = $&dc_gain_db"
+
+  * 0 dB crossings from 1 kHz to 1 GHz, and the highest gain from the first dip after the
+  * crossover up to 1 GHz, which is the gain at 1 GHz where the gain only falls
+  let frequency_hz = real(frequency)
+  let crossings = 0
+  let first_fall = 0
+  let point = 1
+  while frequency_hz[point] le 1.001e9
+    let previous = point - 1
+    let above = gain_db[point] gt 0
+    let above_before = gain_db[previous] gt 0
+    if above ne above_before
+      let crossings = crossings + 1
+      if above_before and first_fall eq 0
+        let first_fall = point
+      end
+    end
+    let point = point + 1
+  end
+  echo "crossings_out = $&crossings"
+  echo "crossings_out_code$code = $&crossings"
+  if first_fall gt 0
+    let band_end = point - 1
+    let peak_db = gain_db[band_end]
+    let peak_hz = frequency_hz[band_end]
+    let point = first_fall + 1
+    while point lt band_end
+      let previous = point - 1
+      let following = point + 1
+      if gain_db[point] ge gain_db[previous] and gain_db[point] ge gain_db[following] and gain_db[point] gt peak_db
+        let peak_db = gain_db[point]
+        let peak_hz = frequency_hz[point]
+      end
+      let point = point + 1
+    end
+    echo "peak_above_crossover_out_db = $&peak_db"
+    echo "peak_above_crossover_out_code$code = $&peak_db"
+    echo "peak_frequency_out_code$code = $&peak_hz"
+  else
+    echo "the output loop's gain does not fall through 0 dB below 1 GHz at code $code"
+  end
   alter @iprobeout[acmag] = 0
 end
 
@@ -87,6 +122,47 @@ foreach code 0 127 128 254 255
   echo "pm_dump_code$code = $&margin"
   echo "crossover_dump_code$code = $&crossover"
   echo "loop_gain_dump_code$code = $&dc_gain_db"
+
+  * 0 dB crossings from 1 kHz to 1 GHz, and the highest gain from the first dip after the
+  * crossover up to 1 GHz, which is the gain at 1 GHz where the gain only falls
+  let frequency_hz = real(frequency)
+  let crossings = 0
+  let first_fall = 0
+  let point = 1
+  while frequency_hz[point] le 1.001e9
+    let previous = point - 1
+    let above = gain_db[point] gt 0
+    let above_before = gain_db[previous] gt 0
+    if above ne above_before
+      let crossings = crossings + 1
+      if above_before and first_fall eq 0
+        let first_fall = point
+      end
+    end
+    let point = point + 1
+  end
+  echo "crossings_dump = $&crossings"
+  echo "crossings_dump_code$code = $&crossings"
+  if first_fall gt 0
+    let band_end = point - 1
+    let peak_db = gain_db[band_end]
+    let peak_hz = frequency_hz[band_end]
+    let point = first_fall + 1
+    while point lt band_end
+      let previous = point - 1
+      let following = point + 1
+      if gain_db[point] ge gain_db[previous] and gain_db[point] ge gain_db[following] and gain_db[point] gt peak_db
+        let peak_db = gain_db[point]
+        let peak_hz = frequency_hz[point]
+      end
+      let point = point + 1
+    end
+    echo "peak_above_crossover_dump_db = $&peak_db"
+    echo "peak_above_crossover_dump_code$code = $&peak_db"
+    echo "peak_frequency_dump_code$code = $&peak_hz"
+  else
+    echo "the dump loop's gain does not fall through 0 dB below 1 GHz at code $code"
+  end
   alter @iprobedump[acmag] = 0
 end
 
