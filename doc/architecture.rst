@@ -178,6 +178,25 @@ the first stage's current, and 20 V/us would take about 180 uA per OTA. The offs
 a load mirror large enough for 100 uV costs the loop its margin. The design review records
 each.
 
+The regcas_dc block bench now takes the output range's edges 6 dB below the OTA's own peak
+gain (69 to 75 dB over the four corners): the range spans 0.090 to 0.889 V at ss_cold and
+0.165 to 1.082 V at ff_hot, and the gate voltages of codes 0 and 255 lie at least 99 mV
+inside it (ff_hot, code 0; block bench). The whole DAC holds both OTAs' output devices at
+least 50 mV above the kit model's saturation voltage at codes 0 and 255 (project row
+output_headroom; 86 mV at ff_hot, the output loop's pull-down at code 0, loop bench).
+
+The compensation capacitor's lower plate is a pin of its own (COMP), so that the loop bench
+can open the loop inside each OTA between the capacitor and the folding node. That loop
+has 30 to 44 degrees at codes 0, 128 and 255 over the corners, short of 45, because the
+gate, the folding node and the first stage's output form a lightly damped mode near
+90 MHz (the bus loops' gain shows it as a peak of -8 to -10 dB at 112 MHz).
+
+A redesign that slews the gate both ways (a class-AB output stage on a floating control,
+a slew detector with a dead zone into the folding nodes, and a minimum output current beside
+the cascode) met settling at ss_hot in 166 ns but broke start-up, the operating point at tt
+and this inner loop. It is recorded with the design failures and was reviewed (design
+review, R29 to R35); the circuit above is the one in the tree.
+
 Settling leaves 120 ns for the loops' linear settling, so slew alone would need only
 about 8 V/us. The higher figure is set by N1. While the gate slews, the bus and N1 dip,
 and the dip reaches the mirror (below), so the dip area of N1 is held to 0.8 mV us.
@@ -212,8 +231,10 @@ The first cut servoed the replica unit to a fixed V_L of about 75 mV set by an r
 ss_hot that needs VG of about 0.97 V, above the 0.90 V ceiling, so VG clamped there (and
 at ff_hot) and followed the supply. The servo's target becomes a voltage that rises with
 temperature, from about 70 mV at -20 C to about 90 mV at 95 C, set by a ratio of
-resistors from the bias core's PTAT current. VG then stays between 0.66 and 0.89 V with at
-least 0.30 V of overdrive at ss, -20 C, and N1 stays at or above 0.10 V.
+resistors from the bias core's PTAT current. At code 255, VG stays between 0.739 and
+0.847 V and N1 between 0.094 and 0.115 V over the four corners, and the smallest overdrive of
+the ladder units is 0.247 V at ss_cold (linearity bench, extracted ladder), so N1 sits 6 mV
+under the plan's 0.10 V floor at ss_hot while the mirror ratio stays within its row.
 
 Mirror
 ~~~~~~
@@ -251,7 +272,10 @@ Benches
 Every bench is a plain ngspice deck under tb/ with the plan's surroundings in
 tb/fixture.spice: a 64 uA reference with 10 Mohm and 0.5 pF across it from its own supply,
 the driver's diode-connected sg13_lv_pmos (100/0.5 um) with 1 pF at IOUT from its own
-supply, IOUTB on its own supply, and digital inputs through 200 ohm.
+supply, IOUTB on its own supply, and digital inputs through 200 ohm. The four supplies at
+the corner's voltage are in tb/supplies.spice (the ripple, function and model decks keep
+their own), and tb/optran.spice holds the operating point's transient fallback, which every
+deck that starts from an operating point includes.
 
 * linearity steps haald_core through the 256 codes in a transient, in Gray order, holding
   each code 10 us (tb/codes_gray.spice). A DC sweep needs gmin stepping at nearly every
@@ -273,7 +297,11 @@ supply, IOUTB on its own supply, and digital inputs through 200 ohm.
   Raising trtol instead (10, 20, 50) moved the DNL at tt by 0.012 to 0.11 LSB, and was not
   kept.
 * settling clocks codes 0, 255, 0, 255 through the register, each held 10 us, and judges
-  each step against the mean of the last microsecond of its hold.
+  each step against the mean of the last microsecond of its hold. It prints both cascode
+  gates' rates between 10 % and 90 % of each full-scale step, which include the loops'
+  linear settling, and the bus difference 100, 150 and 200 ns after each edge. Two more
+  steps follow, 127 to 128 and 0 to 1, whose settling times (settle_code128_ns,
+  settle_code1_ns) are printed but not judged by the settling row.
 * function powers the whole DAC up in 10 us, releases reset at 30 us and loads codes 0,
   128 and 255; fs_ua is the mean over the last microsecond of a 10 us hold.
 * open_dump compares a DAC whose IOUTB is open with one whose IOUTB is tied, at codes 1,

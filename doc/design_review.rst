@@ -435,3 +435,159 @@ circuit in the tree with the extracted ladder.
 The reviewer found the supply path sound (by hand estimate the ripple would fall to about
 0.3 uA; the ripple bench read 0.60 uA at ss_hot), the start-up device's supply coupling
 negligible, and the code-0 error through the bridge ten times smaller than at 1 kohm.
+
+Review of the corners, the drawn ladder and the model
+-----------------------------------------------------
+
+The tree with the drawn ladder and the model was read and run at its corners (extracted
+ladder, other cells from their schematics), including the settling bench at ss_hot with
+its waveforms written out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - Step 0 to 255 at ss_hot: the output gate rises at about 4 V/us and the dump gate
+       falls at 0.7 to 1 V/us, so DUMPBUS stands 7.4 mV above OUTBUS 200 ns after the edge
+       and the output settles in 300 ns.
+     - blocks settling
+     - A design change that slews the gate both ways, tried three times (class-AB output
+       stage, slew detector, minimum output current; page "Design failures"). The third
+       met 166 ns at ss_hot but broke start-up, the operating point at tt and the loop
+       inside the OTA, so it is not in the tree and the row stays pending.
+     - regcas_slew block bench at the four corners (make slew); the settling bench's
+       gate_slew_v_per_us and dump_gate_slew_v_per_us, busdiff_100ns_mv to
+       busdiff_200ns_mv, settle_code128_ns and settle_code1_ns.
+   * - D2
+     - The output range's edges were taken where the gain falls to 80 dB, which the OTA
+       never reaches, so the block bench printed an empty range and nothing showed that the
+       cascode gate stays inside the OTA's swing.
+     - requirement not shown
+     - Project row output_headroom: Vds minus the kit model's saturation voltage of both
+       OTAs' pull-up and pull-down at codes 0 and 255, at least 50 mV at every corner. The
+       regcas_dc block bench takes its edges 6 dB below its own peak gain.
+     - row output_headroom (loop bench); regcas_dc block bench.
+   * - D3
+     - The compensation capacitor closes a loop inside each OTA that no probe opened, and
+       no bench looked for a second 0 dB crossing of the bus loops.
+     - unmeasured margin
+     - The capacitor's lower plate is a pin of its own (COMP), joined to the folding node
+       (FOLD) in haald_core; the loop bench opens it at codes 0, 128 and 255 and takes the
+       margin at every 0 dB crossing up to 1 GHz. The bus loops are counted for 0 dB
+       crossings up to 1 GHz and for the gain after their first dip. The inner loop has 30
+       to 44 degrees (loop bench, tt, ss_cold and ss_hot), under the 45 degrees of its
+       rows, which stay pending.
+     - rows stability_inner_output, stability_inner_dump, single_crossover_output,
+       single_crossover_dump, late_peak_output, late_peak_dump.
+   * - D4
+     - 50 mV at 10 MHz on the load's supply: the fixture's 1 pF at IOUT alone carries
+       3.14 uA of the 10 MHz figure.
+     - stretch row missed
+     - None to the fixture.
+     - ripple bench prints ripple_10mhz_pin_ua, the current into the pin itself (3.33 uA
+       at tt).
+   * - D5
+     - 30 seeds at tt: the bus difference has a sigma of 0.38 mV and INL reaches 2.03 LSB.
+     - stretch row missed
+     - The sigma may not rise: project rows bus_offset_code0 and bus_offset_code255 hold it
+       to 0.38 mV over the 30 seeds. The dump loop still senses VBUSREF, since no OTA with
+       more margin was adopted (R2).
+     - rows bus_offset_code0, bus_offset_code255 (30-seed linearity).
+   * - D6
+     - The ladder is interleaved, which cancels a gradient along one axis only.
+     - requirement not met
+     - Not in this change.
+     - pending ladder_common_centroid.
+   * - D7
+     - Stale comments and figures: 9 uA for the folding cascode (about 27 uA), R1 and R2
+       in haald_bias (RA and RC), the plan's VG, overdrive and N1 figures, the bus-offset
+       sensitivity of the first circuit; twelve decks repeat the supplies and the
+       transient fallback; haald_bias holds about eight blocks.
+     - minor
+     - Comments and the plan's figures corrected; make offset rerun on this circuit (README);
+       the supplies in tb/supplies.spice and the fallback in tb/optran.spice, with every
+       printed figure of the changed benches identical at the four corners before and
+       after (signoff sim of each). The split of haald_bias is not in this change.
+     - make offset record; the before and after runs of the eleven changed benches.
+
+Review of the class-AB regulated cascode
+----------------------------------------
+
+The changed plan for the regulated cascode (the third attempt of the design failures) was
+read by a reviewer with only the specification and the plan, who simulated single kit
+devices and sketches of the new stage with sizes of their own, but no full OTA, loop,
+transient or mismatch run. Figures marked "estimate" are hand calculations. The attempt was
+not adopted, for the reasons in the design failures; each finding below is a failing case
+that the next design must answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R29
+     - ff, 95 C: the floating pair's sink sits within 20 mV of saturation at yn, so its
+       current moves 53 to 77 nA between the gates of codes 0 and 255, an output resistance
+       of 230 to 340 kohm at the first stage's output; the loop gain falls to about 62 to
+       66 dB and the bus error moves 0.2 to 0.28 mV per OTA (estimate from the sketch).
+     - likely blocks dnl, inl at ff_hot
+     - A pull-down with more Vgs and a long-L sink. The attempt read INL 0.33 LSB at ff_hot
+       against 0.18 in the tree.
+     - linearity at every corner; a block run of the bus error at the gates of codes 0 and
+       255.
+   * - R30
+     - ff, 95 C, code 0: the 48/0.5 um cascode passes 1.7 to 1.9 uA at Vgs = 0, so the gate
+       sits below the bus and the pull-down keeps only 13 to 36 mV above saturation (sketch,
+       with the minimum-current device).
+     - blocks output_headroom in the attempt
+     - A narrower cascode (24/0.5 um gives 0.2 V at code 0, sketch).
+     - row output_headroom.
+   * - R31
+     - ff_hot: the detector's output devices leak 2.1 uA per side and their leak moves with
+       each device's threshold, about 0.44 mV of offset sigma per OTA (estimate), while
+       the 30-seed run is at tt only.
+     - degrades monotonic at hot corners
+     - Output devices kept far below their leak at rest.
+     - not covered: no mismatch run at ff_hot.
+   * - R32
+     - The 0.38 mV row gives 0.42 LSB sigma of DNL at code 128, against the plan's
+       0.23 LSB allocation, so about one chance in four that the monotonic row fails while
+       the offset row passes (estimate).
+     - degrades
+     - None in this change: the row holds today's sigma, as asked; the monotonic row itself
+       stays the judge.
+     - rows monotonic, bus_offset_code0, bus_offset_code255.
+   * - R33
+     - ss, 1.08 V, -20 C: the PMOS translinear stack leaves 57 mV for its sink, so the
+       stage's rest current follows VDD (6.6 to 7.3 uA against 11 to 12 at tt, sketch).
+     - degrades
+     - Half the current density in the stack's devices.
+     - not covered in the tree (no such stage).
+   * - R34
+     - With 40 to 50 mV of bus error the detector adds 0.45 to 1.85 mS to the pair's
+       0.27 to 0.36 mS (sketch), so the bus loop's crossover rises 2.6 to 6.8 times while
+       its poles stay; no bench opens the loop in that state.
+     - unverified risk (settling)
+     - A loop run with the detector held at its edge by a bench source.
+     - not covered; the attempt's output gate overshot 27 mV after the detector released
+       (design failures).
+   * - R35
+     - At 20 V/us the N1 dip of a full-scale step reaches 1.5 to 3.7 mV us (estimate), over
+       the mirror's 0.8 mV us allocation.
+     - degrades settling
+     - Budget the mirror for about 3 mV us, or a faster slew.
+     - settling prints n1_dip_area_mv_us after each full-scale step.
+
+The reviewer found the dead zone (24 to 35 mV over temperature, an edge that moves about
+6 mV for 5 % of threshold error), the boost ceiling of about 120 uA, the gate swings of 0.28
+to 0.39 V and the output PMOS's headroom at code 255 consistent with the plan.

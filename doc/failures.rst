@@ -270,6 +270,97 @@ The sixth and seventh attempts ran with the extracted ladder. The seventh is the
 the tree, and ss_hot stays above 200 ns.
 
 
+Class-AB regulated cascode with a slew detector
+-----------------------------------------------
+The seven attempts above tuned the folded cascode as it stands. Three attempts then changed
+its design, to slew the gate both ways (design review, D1). None of them is in the tree.
+Each was run with the cell replaced in the whole DAC, on the extracted ladder with the other
+cells from their schematics: attempts 2 and 3 by hand runs of the decks that signoff sim
+writes for the settling bench, and attempt 3 finally through signoff sim itself. The
+regcas_slew block bench (make slew: the bus forced 100 mV either side of VBUSREF, the gate's
+rate between 0.4 and 0.7 V) reads 4.4 V/us rising and 3.3 V/us falling at ss_hot for the
+circuit in the tree (4.4 to 5.3 and 3.3 to 5.5 V/us over the four corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Rising, ss_hot
+     - Falling, ss_hot
+     - Rising, four corners
+     - Falling, four corners
+   * - 1
+     - 4.4 V/us
+     - 3.0 V/us
+     - 4.4 to 5.4 V/us
+     - 3.0 to 4.8 V/us
+   * - 2
+     - 7.1 V/us
+     - 3.6 V/us
+     - 7.1 to 13.1 V/us
+     - 3.6 to 7.8 V/us
+   * - 3
+     - 10.1 V/us
+     - 3.4 V/us
+     - 10.1 to 17.8 V/us
+     - 3.4 to 6.1 V/us
+
+None reaches the 20 V/us of the plan in either direction at ss_hot.
+
+#. Floating class-AB control in the output branch (PMOS pull-up on its upper node, NMOS
+   pull-down on the NMOS cascode's drain). That drain must stay 0.35 to 0.4 V above VSS
+   for the folding sink and the cascode below it, while the pull-down's Vgs at 10 uA is
+   0.2 to 0.33 V at ff_hot. In the regcas_dc closed-loop block circuit the folding cascode
+   ran 51 mV into triode at ff_hot and the bus error grew to 1.7 mV (0.87 mV for the circuit
+   in the tree). It was not taken to the whole DAC.
+#. Slew detector alone, the AC-coupled pull-down kept. A 20 uA PMOS pair on SENSE and VREF
+   feeds each drain against a 14 uA threshold, and the excess is mirrored 20 times into
+   extra sinks on the folding nodes, with a PMOS source into the first stage's output and
+   an NMOS on the gate for the falling direction. Settling at ss_hot was 221 ns (236 to
+   296 ns without the extra falling devices or with a higher threshold). The output gate
+   now rose at about 30 V/us but overshot to 0.739 V against its final 0.712 V when the
+   detector released (+31 LSB 50 ns after the edge), and the dump loop's own tail remained:
+   it crosses 0 dB at 3.0 MHz at code 255 at ss_hot (loop bench).
+#. Class-AB output stage hung from the first stage's output (the floating pair with its own
+   6 uA sink and a copy on the diode side, translinear stacks for 10 uA at rest, 0.2 pF
+   across the pair), the detector of the second attempt into both folding nodes only, and
+   a 0.2 to 0.35 uA device beside the output cascode so that IOUT keeps most of the
+   keep-alive while the gate recovers from a step to code 0. Settling was 166 ns at ss_hot,
+   155 ns at ff_hot and 187 ns at ss_cold (signoff sim), so the row would have been met
+   there, but the circuit broke four rows that the tree meets. At tt the operating point
+   failed, and the transient fallback left VBUSREF 45 mV low, so the output crept for tens
+   of microseconds (settling 8380 ns, mirror ratio 5.85 %). Start-up took 20.9 us at tt and
+   42.1 us at ss_cold (5.9 and 9.8 us in the tree), because the detector acts on the large
+   errors while the supply ramps and the loops' swings pull VBUSREF after its fast-charge
+   switch has opened; without the detector's output devices it took 11.2 us at ss_cold. The
+   detector's output devices leak 2.2 uA per side at ff_hot (L = 0.5 um), which carries
+   the bus error to the folding nodes and took the dump loop at code 0 to 45.1 degrees at
+   ff_hot; 0.13 um devices leak twenty times less but could not be turned on at ss_hot,
+   where the detector's drain can rise to only about 0.45 V with the bus at 0.09 V. The
+   loop inside the OTA had 28 to 35 degrees (17 to 24 without the 0.2 pF), against 33 to 40
+   for the tree's circuit (double injection at the compensation capacitor, block circuit).
+   INL rose to 0.33 LSB at ff_hot and the supply current at tt to 0.490 mA.
+
+The circuit in the tree therefore keeps the AC-coupled pull-down, and the settling row stays
+missed at ss_hot. A whole-DAC run with the regulated cascodes replaced by a single-pole
+behavioural transconductor of the same gm and 4.5 pF, a bench experiment outside the
+product, settled in 160 ns at ss_hot with a 40 uA output limit and in 151 ns with 200 uA,
+and in 152 ns with twice the gm. In each the last 0.5 LSB came from VG, which stood 7 mV
+above its final value 80 ns after the edge, so a settling time of 150 ns needs a faster VG
+recovery as well as a faster OTA.
+
+PMOS fingers wider than 10 um
+-----------------------------
+The first detector's 80/4 um tail, drawn as one finger, carried 1.6 uA where 20 uA was
+expected. In the kit's model a sg13_lv_pmos finger wider than about 10 um carries far less
+current than its width suggests (at ss_hot and the same bias, 1.6 uA for one 80 um finger,
+2.5 uA for one 10 um finger and 20 uA for eight 10 um fingers; single-device runs). Every
+new PMOS of the attempts above has fingers of 10 um or less. In the tree the regulated
+cascode's tail (160 um in 8 fingers), input pair (300 um in 15) and load mirror (16 um in
+one) have wider fingers; the benches measure them as drawn, and each matches its partner of
+the same drawing.
+
+
 Model sections taken from code 0
 --------------------------------
 The model's first sections were each bit alone against code 0. The current at code 0 sits

@@ -34,7 +34,7 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | INL, nominal | 1.0 LSB | 0.074 | 0.176 (ss_hot) | linearity | met |
 | Smallest step, 30 mismatch seeds | 0 LSB | 0.170 | 0.170 (tt) | linearity | met |
 | INL, 30 mismatch seeds (stretch) | 0.5 LSB | 2.035 | 2.035 (tt) | linearity | missed, stretch, pending |
-| Full-scale settling | 200 ns | 62 to 171 | 300 (ss_hot) | settling | missed at ss_hot, pending |
+| Full-scale settling | 200 ns | 62 to 171 | 301 (ss_hot) | settling | missed at ss_hot, pending |
 | Ripple, 50 mV at 1 MHz | 1.0 uA | 0.437 | 0.600 (ss_hot) | ripple | met |
 | Ripple, 50 mV at 10 MHz (stretch) | 1.0 uA | 6.24 | 9.14 (ss_hot) | ripple | missed, stretch, pending |
 | Full-scale change, IOUT 0.5 to 1.0 V | 0.5 LSB | 0.004 | 0.010 (ss_hot) | compliance | met |
@@ -51,6 +51,11 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
+| Loop inside the output OTA (project row) | 45 deg | 34.7 | 30.1 (ss_hot) | loop | missed, pending |
+| Loop inside the dump OTA (project row) | 45 deg | 37.8 | 32.6 (ss_hot) | loop | missed, pending |
+| Bus loops' 0 dB crossings to 1 GHz (project rows) | 1 | 1 | 1 (every corner) | loop | met |
+| Bus loops' gain after their first dip (project rows) | 0 dB | -8.25 | -7.84 (ff_hot) | loop | met |
+| OTA output devices above saturation (project row) | 50 mV | 237 | 86 (ff_hot) | loop | met |
 | Model against transistors | 0.25 LSB | 0.084 | (tt only) | model | met |
 | Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model_corners | met |
 | Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model_corners | met |
@@ -60,6 +65,17 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Register route violations | 0 | 0 | (one run) | flow | met |
 | Register slack, slow corner, 5 % derate | 0 ns | 0.341 | (one run) | flow | met |
 | Register slack, fast corner, 5 % derate | 0 ns | 0.114 | (one run) | flow | met |
+
+The settling bench also steps 127 to 128 and 0 to 1, whose settling times are printed and
+not judged by the row: 47 to 78 ns and 430 to 723 ns over the four corners (signoff sim of
+each corner); the 0 to 1 step is slow because the output loop has little gain at code 0.
+Between 10 % and 90 % of a full-scale step the output cascode's gate moves at 3.4 to
+4.1 V/us and the dump cascode's at 0.97 to 1.34 V/us (settling bench), and with the bus
+forced 100 mV off the regulated cascode slews its gate at 4.4 to 5.3 V/us up and 3.3 to
+5.5 V/us down (`make slew`). A class-AB redesign with a slew detector met settling at
+ss_hot in 166 ns but broke start-up, the operating point at tt and the loop inside the OTA,
+so it was not adopted (page "Design failures"). The loop inside each regulated cascode, now
+opened by the loop bench at its compensation capacitor, has 30 to 44 degrees.
 
 The linearity bench holds each code 10 us since the model bench joined CI (20 us before);
 the two 30-seed rows above come from CI's `signoff run` of the same benches, and the page
@@ -85,9 +101,10 @@ signs off the drawn ladder alone: DRC and LVS pass, its row (the MSB leg's divis
 at most 0.05 %) reads 0.0005 to 0.0079 %, and its planted fault (the two switches of bit 7
 swapped in the array plan) is caught by LVS.
 
-At ss_cold the DAC's DC operating point fails gmin and source stepping at some codes, and
-ngspice then runs a transient operating point, which every bench sets to 40 us so that the
-start-up timer and the reference filter have settled. The settling bench also holds code 0
+At ss_cold (and for the compliance bench at tt) the DAC's DC operating point fails gmin and
+source stepping at some codes, and ngspice then runs a transient operating point, which
+tb/optran.spice sets to 40 us for every deck that starts from an operating point, so that
+the start-up timer and the reference filter have settled. The settling bench also holds code 0
 for 12 us before its first step (30 us until the fallback was lengthened).
 
 In the 30 mismatch seeds at tt (CI's `signoff run`, 10 us slots) the bus difference ranges
@@ -155,7 +172,7 @@ signoff/pending, the list of rows not met yet and of parts not built yet, each w
 reason. Other targets, outside CI: `make offset` (the record above), `make crossings` (the
 record in the page "Crossings"), `make wires` (linearity with the ladder's wire resistance
 extracted), `make flow` (the register through the stock OpenROAD flow, also run by CI as
-the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode),
+the flow bench, see the page "Register flow"), `make blocks CORNER=tt` (block benches of the bias and the regulated cascode), `make slew` (the regulated cascode's gate slew at the four corners),
 `make plots` (the datasheet's figures from the model's benches at every corner and a ripple sweep at tt, on the extracted ladder; needs matplotlib) and `make layout-image` (the layout picture).
 
 The specification asks for the latch-up rule LU.b and the wide-metal spacing rules to be
