@@ -206,7 +206,7 @@ by the pair's gm/Id), which is one more reason for the output stage.
 The offset budget follows from the monotonic row: the DNL at code 128 moves about 1.1 LSB
 per mV of bus difference, so two OTAs at 0.1 mV each give 0.16 LSB sigma, inside the
 plan's 0.23 LSB. The stretch row inl_mismatch needs about 0.05 mV each, at 2.6 LSB of INL
-per mV of bus difference (measured; a linear ladder gives 3.0), which would take about
+per mV of bus difference (make offset on the first circuit; 2.1 LSB per mV on this one, and a linear ladder gives 3.0), which would take about
 100,000 um2 of gate per OTA and is not pursued. A 30-seed run prints the bus difference at
 codes 0 and 255 beside INL. A dump loop that follows OUTBUS would halve the offset
 variance, but it takes the ladder and the bus bridge out of the output loop's load at

@@ -3,8 +3,8 @@ Crossings
 
 The specification's ranges (1.08 to 1.32 V, -20 to 95 C, every MOS corner, best- and
 worst-case passives) allow more combinations than the four sign-off corners. ``make
-crossings`` runs each block's shortest bench and the DAC's linearity and settling benches
-once at eleven of them, outside CI, four at a time, and writes every printed figure to
+crossings`` runs each block's shortest bench and the DAC's linearity, settling and loop
+benches once at eleven of them, outside CI, four at a time, and writes every printed figure to
 build/crossings/summary.txt. The crossings are defined in tb/models.sh:
 
 .. list-table::
@@ -203,6 +203,109 @@ passives (ff_hot_wcs 238 ns, sf_hot 217 ns, fs_hot 216 ns), as it does at ss_hot
 listed on the pending list with the settling row. The OTA's gain is 64 to 78 dB, below the
 plan's 80 dB (see the design failures), and VG recovers in 93 to 158 ns, against the
 plan's 80 ns.
+
+Loop margins
+~~~~~~~~~~~~
+
+The loop bench ran at the same eleven crossings on this circuit, with the loop inside each
+regulated cascode opened at its compensation capacitor (``sh tb/run_crossings.sh`` with
+tb/loop.spice alone, ladder schematic). Each figure is the worst over the bench's codes;
+every bus loop crosses 0 dB once up to 1 GHz at every crossing, and the mirror, VG servo and
+VG buffer loops keep at least 51.5, 82.3 and 82.3 degrees.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Output loop (deg)
+     - Dump loop (deg)
+     - Inside output OTA (deg)
+     - Inside dump OTA (deg)
+     - Output devices above saturation (mV)
+     - Bus loops' gain after the first dip (dB)
+   * - ss_cold_hv
+     - 65.1
+     - 58.9
+     - 35.1
+     - 37.7
+     - 355
+     - -7.2
+   * - ff_hot_lv
+     - 58.1
+     - 49.5
+     - 32.6
+     - 36.6
+     - 90
+     - -9.1
+   * - ff_cold
+     - 55.2
+     - 48.8
+     - 37.5
+     - 42.3
+     - 262
+     - -5.8
+   * - ss_hot_bcs
+     - 57.0
+     - 45.7
+     - 29.8
+     - 32.3
+     - 147
+     - -12.5
+   * - ss_cold_bcs
+     - 51.8
+     - 43.2
+     - 31.5
+     - 32.6
+     - 174
+     - -11.0
+   * - ff_hot_wcs
+     - 68.9
+     - 62.0
+     - 35.4
+     - 40.7
+     - 82
+     - -6.8
+   * - ff_cold_wcs
+     - 62.1
+     - 58.6
+     - 36.9
+     - 43.2
+     - 258
+     - -5.0
+   * - sf_cold
+     - 58.7
+     - 51.8
+     - 34.0
+     - 36.2
+     - 197
+     - -8.7
+   * - sf_hot
+     - 64.0
+     - 56.2
+     - 33.1
+     - 35.7
+     - 151
+     - -9.1
+   * - fs_cold
+     - 60.6
+     - 53.4
+     - 34.3
+     - 37.5
+     - 261
+     - -8.2
+   * - fs_hot
+     - 64.7
+     - 56.8
+     - 33.9
+     - 37.3
+     - 104
+     - -8.2
+
+The dump loop misses 45 degrees at ss_cold_bcs (43.2 degrees, at its code 0), which the four
+sign-off corners do not show (50.5 degrees at worst there); it is a crossing of slow NMOS,
+best-case passives and 1.08 V at -20 C. The loop inside each OTA misses 45 degrees at every
+crossing (29.8 to 43.2 degrees), as at the sign-off corners, where it stands on the pending
+list. The output devices keep at least 82 mV above saturation.
 
 First-cut regulated cascode
 ---------------------------

@@ -127,9 +127,19 @@ for what is not met).
      - linearity
    * - Full-scale settling to 0.5 LSB
      - 62 to 171 ns
-     - up to 300 ns (ss_hot, missed)
+     - up to 301 ns (ss_hot, missed)
      - extracted
      - settling
+   * - Settling of the steps 127 to 128 and 0 to 1
+     - 60 ns, 447 ns
+     - 47 to 78 ns, 430 to 723 ns
+     - extracted
+     - settling
+   * - Output ripple, 10 MHz, current into the IOUT pin alone
+     - 3.33 uA
+     - 2.84 to 6.06 uA
+     - extracted
+     - ripple
    * - Output ripple, 50 mV at 1 MHz on the supplies
      - 0.44 uA
      - 0.36 to 0.60 uA

@@ -135,18 +135,19 @@ only, `signoff sim signoff/ladder.toml division -D wires=rc`).
 ### Bus offset sensitivity
 
 `make offset` moves the dump loop's reference by -0.5, 0 and +0.5 mV through a source in
-series with its sense pin and sweeps all codes at tt on transistors (schematic). It was run
-once on the first circuit, before the mirror and VG were rebuilt and the ladder was drawn
-(`make offset`, tb/offset.spice):
+series with its sense pin and sweeps all codes at tt on transistors (schematic, with the
+ladder's schematic, through tb/run_deck.sh). Run on the circuit in this tree (`make
+offset`, tb/offset.spice):
 
 | Dump reference offset | Bus difference at code 0 | DNL | INL | Smallest step |
 |---|---|---|---|---|
-| -0.5 mV | +0.60 mV | 0.576 LSB | 1.386 LSB | 0.490 LSB |
-| 0 | +0.10 mV | 0.108 LSB | 0.110 LSB | 0.906 LSB |
-| +0.5 mV | -0.39 mV | 0.552 LSB | 1.300 LSB | 0.467 LSB |
+| -0.5 mV | +0.57 mV | 0.474 LSB | 1.172 LSB | 0.578 LSB |
+| 0 | +0.07 mV | 0.051 LSB | 0.074 LSB | 0.972 LSB |
+| +0.5 mV | -0.43 mV | 0.444 LSB | 1.099 LSB | 0.578 LSB |
 
-The largest |DNL| moves by about 0.46 LSB for 0.5 mV, about 0.9 LSB per mV against the
-plan's 1.1, and INL by about 2.6 LSB per mV against the plan's 3.
+The largest |DNL| moves by about 0.41 LSB for 0.5 mV of bus difference, about 0.8 LSB per
+mV against the plan's 1.1, and INL by about 2.1 LSB per mV against the plan's 3. The first
+circuit gave 0.9 and 2.6 LSB per mV.
 
 ## Use
 
