@@ -125,7 +125,7 @@ slew: netlists models
 # each block's shortest bench and the DAC's linearity, settling and loop margins at the crossings
 # of the specification's ranges, outside CI: the record is in doc/crossings.rst
 CROSSINGS := ss_cold_hv ff_hot_lv ff_cold ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs sf_cold sf_hot fs_cold fs_hot
-CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity.spice tb/settling.spice tb/loop.spice
+CROSSING_DECKS := tb/blocks/regcas_dc.spice tb/blocks/bias_op.spice tb/linearity.spice tb/settling.spice tb/loop.spice tb/loop_inner.spice
 crossings: all
 	sh tb/run_crossings.sh "$(CROSSINGS)" $(CROSSING_DECKS)
 

@@ -183,10 +183,10 @@ gain (69 to 75 dB over the four corners): the range spans 0.090 to 0.889 V at ss
 0.165 to 1.082 V at ff_hot, and the gate voltages of codes 0 and 255 lie at least 99 mV
 inside it (ff_hot, code 0; block bench). The whole DAC holds both OTAs' output devices at
 least 50 mV above the kit model's saturation voltage at codes 0 and 255 (project row
-output_headroom; 86 mV at ff_hot, the output loop's pull-down at code 0, loop bench).
+output_headroom; 86 mV at ff_hot, the output loop's pull-down at code 0, loop_inner bench).
 
-The compensation capacitor's lower plate is a pin of its own (COMP), so that the loop bench
-can open the loop inside each OTA between the capacitor and the folding node. That loop
+The compensation capacitor's lower plate is a pin of its own (COMP), so that the loop_inner
+bench can open the loop inside each OTA between the capacitor and the folding node. That loop
 has 30 to 44 degrees at codes 0, 128 and 255 over the corners, short of 45, because the
 gate, the folding node and the first stage's output form a lightly damped mode near
 90 MHz (the bus loops' gain shows it as a peak of -8 to -10 dB at 112 MHz).
@@ -262,7 +262,8 @@ Every feedback loop in the core senses on a pin of its own: the two regulated ca
 (SENSE), the loop inside each regulated cascode (COMP, the compensation capacitor's lower
 plate, against FOLD, the folding node), the mirror servo (ISENSE), the VG servo (VGSENSE)
 and the VG buffer (OGATE against NXG). spice/haald_core.spice wraps haald_core_open and
-joins each pair with a shared net, so the product contains no element between them. The loop bench instantiates
+joins each pair with a shared net, so the product contains no element between them. The
+loop bench (and loop_inner, for the loops inside the regulated cascodes) instantiates
 haald_core_open and inserts a Middlebrook double-injection probe (a 0 V source and an AC
 current source) at each pair in turn.
 

@@ -472,13 +472,13 @@ its waveforms written out.
      - Project row output_headroom: Vds minus the kit model's saturation voltage of both
        OTAs' pull-up and pull-down at codes 0 and 255, at least 50 mV at every corner. The
        regcas_dc block bench takes its edges 6 dB below its own peak gain.
-     - row output_headroom (loop bench); regcas_dc block bench.
+     - row output_headroom (loop_inner bench); regcas_dc block bench.
    * - D3
      - The compensation capacitor closes a loop inside each OTA that no probe opened, and
        no bench looked for a second 0 dB crossing of the bus loops.
      - unmeasured margin
      - The capacitor's lower plate is a pin of its own (COMP), joined to the folding node
-       (FOLD) in haald_core; the loop bench opens it at codes 0, 128 and 255 and takes the
+       (FOLD) in haald_core; the loop_inner bench opens it at codes 0, 128 and 255 and takes the
        margin at every 0 dB crossing up to 1 GHz. The bus loops are counted for 0 dB
        crossings up to 1 GHz and for the gain after their first dip. The inner loop has 30
        to 44 degrees (loop bench, tt, ss_cold and ss_hot), under the 45 degrees of its

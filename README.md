@@ -51,11 +51,12 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Mirror servo margin (project row) | 45 deg | 72.1 | 67.6 (ss_cold) | loop | met |
 | VG servo margin (project row) | 45 deg | 84.3 | 82.5 (ss_cold) | loop | met |
 | VG buffer margin (project row) | 45 deg | 85.7 | 85.2 (ss_cold) | loop | met |
-| Loop inside the output OTA (project row) | 45 deg | 34.7 | 30.1 (ss_hot) | loop | missed, pending |
-| Loop inside the dump OTA (project row) | 45 deg | 37.8 | 32.6 (ss_hot) | loop | missed, pending |
+| Loop inside the output OTA (project row) | 45 deg | 34.7 | 30.1 (ss_hot) | loop_inner | missed, pending |
+| Loop inside the dump OTA (project row) | 45 deg | 37.8 | 32.6 (ss_hot) | loop_inner | missed, pending |
 | Bus loops' 0 dB crossings to 1 GHz (project rows) | 1 | 1 | 1 (every corner) | loop | met |
 | Bus loops' gain after their first dip (project rows) | 0 dB | -8.25 | -7.84 (ff_hot) | loop | met |
-| OTA output devices above saturation (project row) | 50 mV | 237 | 86 (ff_hot) | loop | met |
+| OTA output devices above saturation (project row) | 50 mV | 237 | 86 (ff_hot) | loop_inner | met |
+| Bus difference sigma, 30 seeds, codes 0 and 255 (project rows) | 0.38 mV | 0.386, 0.387 | (tt only) | linearity | missed, pending |
 | Model against transistors | 0.25 LSB | 0.084 | (tt only) | model | met |
 | Model full scale (project row) | 484.5 to 535.5 uA | 511.4 | 509.6 (ss_hot) | model_corners | met |
 | Model DNL (project row) | 0.8 LSB | 0.024 | 0.113 (ff_hot) | model_corners | met |
@@ -75,7 +76,7 @@ forced 100 mV off the regulated cascode slews its gate at 4.4 to 5.3 V/us up and
 5.5 V/us down (`make slew`). A class-AB redesign with a slew detector met settling at
 ss_hot in 166 ns but broke start-up, the operating point at tt and the loop inside the OTA,
 so it was not adopted (page "Design failures"). The loop inside each regulated cascode, now
-opened by the loop bench at its compensation capacitor, has 30 to 44 degrees.
+opened by the loop_inner bench at its compensation capacitor, has 30 to 44 degrees.
 
 The linearity bench holds each code 10 us since the model bench joined CI (20 us before);
 the two 30-seed rows above come from CI's `signoff run` of the same benches, and the page
@@ -108,8 +109,8 @@ the start-up timer and the reference filter have settled. The settling bench als
 for 12 us before its first step (30 us until the fallback was lengthened).
 
 In the 30 mismatch seeds at tt (CI's `signoff run`, 10 us slots) the bus difference ranges
-from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at code 255 (sigma 0.38 mV at
-both), and INL from 0.14 to 2.03 LSB. The two OTAs' offsets
+from -0.85 to +0.76 mV at code 0 and from -0.96 to +0.66 mV at code 255 (sigma 0.386 and
+0.387 mV), and INL from 0.14 to 2.03 LSB. The two OTAs' offsets
 (263 uV sigma each in the regulated cascode's block bench) set the stretch row, as the
 design review's case C4 says; the first-cut OTA gave at most 1.15 LSB over the same
 seeds.
