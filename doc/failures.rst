@@ -318,18 +318,19 @@ None reaches the 20 V/us of the plan in either direction at ss_hot.
    extra sinks on the folding nodes, with a PMOS source into the first stage's output and
    an NMOS on the gate for the falling direction. Settling at ss_hot was 221 ns (236 to
    296 ns without the extra falling devices or with a higher threshold). The output gate
-   now rose at about 30 V/us but overshot to 0.739 V against its final 0.712 V when the
-   detector released (+31 LSB 50 ns after the edge), and the dump loop's own tail remained:
-   it crosses 0 dB at 3.0 MHz at code 255 at ss_hot (loop bench).
+   rose at up to 22 V/us 40 to 50 ns after the edge but overshot to 0.739 V against its
+   final 0.712 V when the detector released (+31 LSB 50 ns after the edge), and the dump
+   loop's own tail remained: it crosses 0 dB at 3.0 MHz at code 255 at ss_hot (loop bench).
 #. Class-AB output stage hung from the first stage's output (the floating pair with its own
    6 uA sink and a copy on the diode side, translinear stacks for 10 uA at rest, 0.2 pF
    across the pair), the detector of the second attempt into both folding nodes only, and
    a 0.2 to 0.35 uA device beside the output cascode so that IOUT keeps most of the
    keep-alive while the gate recovers from a step to code 0. Settling was 166 ns at ss_hot,
    155 ns at ff_hot and 187 ns at ss_cold (signoff sim), so the row would have been met
-   there, but the circuit broke four rows that the tree meets. At tt the operating point
-   failed, and the transient fallback left VBUSREF 45 mV low, so the output crept for tens
-   of microseconds (settling 8380 ns, mirror ratio 5.85 %). Start-up took 20.9 us at tt and
+   there, but it broke rows that the tree meets: start-up, the mirror ratio, and settling
+   at tt. At tt the operating point failed, and the transient fallback left VBUSREF 45 mV
+   low, so the output crept for tens of microseconds (settling 8380 ns, mirror ratio
+   5.85 %). Start-up took 20.9 us at tt and
    42.1 us at ss_cold (5.9 and 9.8 us in the tree), because the detector acts on the large
    errors while the supply ramps and the loops' swings pull VBUSREF after its fast-charge
    switch has opened; without the detector's output devices it took 11.2 us at ss_cold. The
@@ -345,9 +346,9 @@ The circuit in the tree therefore keeps the AC-coupled pull-down, and the settli
 missed at ss_hot. A whole-DAC run with the regulated cascodes replaced by a single-pole
 behavioural transconductor of the same gm and 4.5 pF, a bench experiment outside the
 product, settled in 160 ns at ss_hot with a 40 uA output limit and in 151 ns with 200 uA,
-and in 152 ns with twice the gm. In each the last 0.5 LSB came from VG, which stood 7 mV
-above its final value 80 ns after the edge, so a settling time of 150 ns needs a faster VG
-recovery as well as a faster OTA.
+and in 152 ns with twice the gm. In the fastest of them the buses agreed within 1 mV 80 ns
+after the edge, while VG stood 7.7 mV above its final value and the output was still 4.4 LSB
+off, so a settling time of 150 ns needs a faster VG recovery as well as a faster OTA.
 
 PMOS fingers wider than 10 um
 -----------------------------
@@ -416,3 +417,11 @@ step deck and the settling bench hold code 0 for 5 and 12 us instead of 20 and 3
 their first step, and the linearity bench holds each code 10 us instead of 20 us; the
 page "Architecture" and the page "Real-number model" give what each moved. The next run
 took 25 min 57 s.
+
+The loops inside the regulated cascodes and the OTAs' output headroom first ran inside the
+loop bench, and the settling bench gained two steps (82 us of transient instead of 42 us).
+The next fresh-clone run of .ci/run took 34 min 14 s: the loop bench at ss_cold ran 569 s,
+eleven of its 44 operating points falling back to the 40 us transient, and it started only
+after the linearity bench's 34 runs. With those loops in a bench of their own (loop_inner),
+whose rows come first among the project's rows so that it starts beside the loop bench, the
+run took 24 min 26 s.
