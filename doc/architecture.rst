@@ -143,8 +143,9 @@ single device, drain at 1.0 V):
      -
      - about 0.74 V
 
-The edge of the OTA's output range is the output voltage at which its DC gain falls to
-80 dB. The gate must lie at least 50 mV inside that range at codes 0 and 255, so the range
+The edge of the OTA's output range is the output voltage at which its DC gain falls 6 dB
+below its own peak (the plan first took the edge at 80 dB, which this OTA never reaches).
+The gate must lie at least 50 mV inside that range at codes 0 and 255, so the range
 reaches 0.13 V at ff_hot and 0.79 V at 1.08 V. The output cascode may be resized to centre
 the span.
 
@@ -165,14 +166,16 @@ the span.
      - at least 45 degrees at every code, 60 degrees as the target
 
 Four budgets are not met by the circuit in the tree. Its DC gain is 65 to 75 dB at the gate
-voltages of codes 0 and 255 over the four corners (regcas_dc block bench, schematic), so
-the output range, whose edges the bench takes at 80 dB, is empty. The Miller-compensated
+voltages of codes 0 and 255 over the four corners (regcas_dc block bench, schematic), so a
+range with edges at 80 dB would be empty. The Miller-compensated
 circuit with 161/30 um sinks gave 83 to 88 dB and at least 97 mV inside its 80 dB edges;
 the larger sinks that settling needs triple the folded branches' current (about 27 uA
 against 9 uA) and lower their output resistance. A 20/1 um output PMOS gave 1 dB more at
 ff_hot, and a load mirror with twice its length gave less. The linearity rows, which the
-gain serves, are met with DNL of at most 0.143 LSB and INL of at most 0.177 LSB. The slew
-is 3.4 to 7.6 V/us in the settling bench, because the compensation capacitor is charged by
+gain serves, are met with DNL of at most 0.149 LSB and INL of at most 0.176 LSB (signoff run,
+extracted ladder). The slew
+is 3.4 to 7.6 V/us in the settling bench (4.4 to 5.3 V/us rising and 3.3 to 5.5 V/us
+falling in the regcas_slew block bench, schematic), because the compensation capacitor is charged by
 the first stage's current, and 20 V/us would take about 180 uA per OTA. The offset is
 263 uV sigma (40 seeds of a block bench), with a mean of 395 uV that both OTAs share, because
 a load mirror large enough for 100 uV costs the loop its margin. The design review records
@@ -181,15 +184,18 @@ each.
 The regcas_dc block bench now takes the output range's edges 6 dB below the OTA's own peak
 gain (69 to 75 dB over the four corners): the range spans 0.090 to 0.889 V at ss_cold and
 0.165 to 1.082 V at ff_hot, and the gate voltages of codes 0 and 255 lie at least 99 mV
-inside it (ff_hot, code 0; block bench). The whole DAC holds both OTAs' output devices at
+inside it (ff_hot, code 0; block bench, schematic). The whole DAC holds both OTAs' output devices at
 least 50 mV above the kit model's saturation voltage at codes 0 and 255 (project row
-output_headroom; 86 mV at ff_hot, the output loop's pull-down at code 0, loop_inner bench).
+output_headroom; 86 mV at ff_hot, the output loop's pull-down at code 0; loop_inner bench,
+extracted ladder).
 
 The compensation capacitor's lower plate is a pin of its own (COMP), so that the loop_inner
 bench can open the loop inside each OTA between the capacitor and the folding node. That loop
-has 30 to 44 degrees at codes 0, 128 and 255 over the corners, short of 45, because the
+has 30 to 44 degrees at codes 0, 128 and 255 over the four corners (loop_inner bench,
+extracted ladder), short of 45, because the
 gate, the folding node and the first stage's output form a lightly damped mode near
-90 MHz (the bus loops' gain shows it as a peak of -8 to -10 dB at 112 MHz).
+90 MHz (the bus loops' gain shows it as a peak of -8 to -10 dB at 112 MHz, loop bench,
+extracted ladder).
 
 A redesign that slews the gate both ways (a class-AB output stage on a floating control,
 a slew detector with a dead zone into the folding nodes, and a minimum output current beside

@@ -481,7 +481,7 @@ its waveforms written out.
        (FOLD) in haald_core; the loop_inner bench opens it at codes 0, 128 and 255 and takes the
        margin at every 0 dB crossing up to 1 GHz. The bus loops are counted for 0 dB
        crossings up to 1 GHz and for the gain after their first dip. The inner loop has 30
-       to 44 degrees (loop bench, tt, ss_cold and ss_hot), under the 45 degrees of its
+       to 44 degrees (loop_inner bench at the four corners, extracted ladder), under the 45 degrees of its
        rows, which stay pending.
      - rows stability_inner_output, stability_inner_dump, single_crossover_output,
        single_crossover_dump, late_peak_output, late_peak_dump.

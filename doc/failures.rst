@@ -277,8 +277,8 @@ its design, to slew the gate both ways (design review, D1). None of them is in t
 Each was run with the cell replaced in the whole DAC, on the extracted ladder with the other
 cells from their schematics: attempts 2 and 3 by hand runs of the decks that signoff sim
 writes for the settling bench, and attempt 3 finally through signoff sim itself. The
-regcas_slew block bench (make slew: the bus forced 100 mV either side of VBUSREF, the gate's
-rate between 0.4 and 0.7 V) reads 4.4 V/us rising and 3.3 V/us falling at ss_hot for the
+regcas_slew block bench (make slew, schematic: the bus forced 100 mV either side of VBUSREF,
+the gate's rate between 0.4 and 0.7 V) reads 4.4 V/us rising and 3.3 V/us falling at ss_hot for the
 circuit in the tree (4.4 to 5.3 and 3.3 to 5.5 V/us over the four corners).
 
 .. list-table::

@@ -35,6 +35,6 @@ meas tran t_rise_lo when g=0.4 rise=1 from=2u
 meas tran t_rise_hi when g=0.7 rise=1 from=2u
 let slew_fall_v_per_us = 0.3/(t_fall_lo - t_fall_hi)*1e-6
 let slew_rise_v_per_us = 0.3/(t_rise_hi - t_rise_lo)*1e-6
-print slew_rise_v_per_us slew_fall_v_per_us gate_max_v gate_min_v
+print slew_rise_v_per_us slew_fall_v_per_us
 .endc
 .end

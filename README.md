@@ -69,14 +69,15 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 
 The settling bench also steps 127 to 128 and 0 to 1, whose settling times are printed and
 not judged by the row: 47 to 78 ns and 430 to 723 ns over the four corners (signoff sim of
-each corner); the 0 to 1 step is slow because the output loop has little gain at code 0.
+each corner, extracted ladder); the 0 to 1 step is slow because the output loop has little gain at code 0.
 Between 10 % and 90 % of a full-scale step the output cascode's gate moves at 3.4 to
 4.1 V/us and the dump cascode's at 0.97 to 1.34 V/us (settling bench), and with the bus
 forced 100 mV off the regulated cascode slews its gate at 4.4 to 5.3 V/us up and 3.3 to
-5.5 V/us down (`make slew`). A class-AB redesign with a slew detector met settling at
+5.5 V/us down (`make slew`, block bench, schematic). A class-AB redesign with a slew detector met settling at
 ss_hot in 166 ns but broke start-up, the operating point at tt and the loop inside the OTA,
 so it was not adopted (page "Design failures"). The loop inside each regulated cascode, now
-opened by the loop_inner bench at its compensation capacitor, has 30 to 44 degrees.
+opened by the loop_inner bench at its compensation capacitor, has 30 to 44 degrees (CI's
+signoff run, extracted ladder).
 
 The linearity bench holds each code 10 us since the model bench joined CI (20 us before);
 the two 30-seed rows above come from CI's `signoff run` of the same benches, and the page
