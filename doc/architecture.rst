@@ -313,7 +313,9 @@ deck that starts from an operating point includes.
   128 and 255; fs_ua is the mean over the last microsecond of a 10 us hold.
 * open_dump compares a DAC whose IOUTB is open with one whose IOUTB is tied, at codes 1,
   128 and 255. Its row is the project's own (at most 0.5 LSB).
-* loop, ripple, compliance, supply and startup follow the plan's bench table.
+* loop, ripple, compliance and supply follow the plan's bench table.
+* startup ramps every supply from 0 V in 10 us with the register in reset, and times VG and
+  VBUSREF to 1 % of their final values. It does not read the output current.
 * tb/offset.spice, run by `make offset`, moves the dump loop's reference by -0.5, 0 and
   +0.5 mV through a source in series with its sense pin, outside CI.
 * model runs two short block decks of haald_core for the real-number model's parameters,

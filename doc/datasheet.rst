@@ -160,7 +160,7 @@ for what is not met).
      - 0.359 to 0.511 mA
      - extracted
      - supply
-   * - Start-up after a 10 us supply ramp
+   * - Start-up after a 10 us supply ramp, VG and VBUSREF within 1 % (register in reset)
      - 5.9 us
      - up to 9.8 us
      - extracted
@@ -205,6 +205,10 @@ for what is not met).
      - (one run)
      - flow
      - flow
+
+The output current settles later than VG and VBUSREF, while the mirror's drain servo settles
+through its filter: 20 us after the ramp the output at code 255 is not yet within 0.5 LSB of
+its final value at any of the four corners, and at ff_hot it first rises above full scale.
 
 Figures
 -------

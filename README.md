@@ -43,7 +43,7 @@ schematic. The bench that made each figure is named; "worst" is over the four co
 | Full scale | 484.5 to 535.5 uA | 512.0 | 505.4 (ss_hot) | function | met |
 | Output loop phase margin | 45 deg | 61.2 | 58.5 (ff_hot) | loop | met |
 | Dump loop phase margin | 45 deg | 53.9 | 50.5 (ff_hot) | loop | met |
-| Start-up | 20 us | 5.9 | 9.8 (ss_cold) | startup | met |
+| Start-up, VG and VBUSREF within 1 % | 20 us | 5.9 | 9.8 (ss_cold) | startup | met |
 | Smallest step, nominal (project row) | 0 LSB | 0.972 | 0.924 (ff_hot) | linearity | met |
 | Ladder overdrive (project row) | 0.2 V | 0.341 | 0.247 (ss_cold) | linearity | met |
 | Mirror ratio error (project row) | 0.5 % | 0.023 | 0.265 (ss_hot) | linearity | met |
