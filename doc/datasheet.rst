@@ -208,14 +208,15 @@ for what is not met).
 
 The output current settles later than VG and VBUSREF, while the mirror's drain servo settles
 through its filter: 20 us after the ramp the output at code 255 is not yet within 0.5 LSB of
-its final value at any of the four corners (1.0 LSB above it at tt, 0.9 above at ss_cold, 9.9
-below at ss_hot, 17.4 above at ff_hot), and at ff_hot and ss_cold it first rises above full
-scale, to 841 and 741 uA. It comes within 0.5 LSB 26 us (tt) to 59 us (ss_hot) after the
-ramp. These figures come from one run at each corner of a deck kept outside the project and
-outside CI, not a bench: the whole DAC with the extracted ladder in the benches'
-surroundings, supplies and reference ramped together in 10 us, reset released and code 255
-clocked in 0.8 us after the ramp, the final value taken as the mean from 135 to 140 us after
-the ramp.
+its final value at any of the four corners (1.0 LSB above it at tt, 0.9 above at ss_cold,
+9.9 below at ss_hot, 17.4 above at ff_hot), and at ff_hot and ss_cold it first rises above
+full scale, to 841 and 741 uA. It comes within 0.5 LSB 26 us (tt) to 59 us (ss_hot) after
+the ramp. In the same run at ff_hot, 20 us after the ramp, the servo's filtered copy of N1
+reads 94 mV against N1's 110 mV, and the input unit's drain follows the filtered copy. These
+figures come from one run at each corner of a deck kept outside the project and outside CI,
+not a bench: the whole DAC with the extracted ladder in the benches' surroundings, supplies
+and reference ramped together in 10 us, reset released and code 255 clocked in 0.8 us after
+the ramp, the final value taken as the mean from 135 to 140 us after the ramp.
 
 Figures
 -------
